@@ -1,0 +1,35 @@
+import klayout.db as db
+
+from jotal.pcells.fet import Fet
+
+LIBRARY = "jotal"
+
+
+class JotalLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "Jotal device PCells for sky130A"
+        self.layout().dbu = 0.001
+        self.layout().register_pcell("fet", Fet())
+        self.register(LIBRARY)
+
+
+_library = None
+
+
+def library():
+    global _library
+    if _library is None:
+        _library = db.Library.library_by_name(LIBRARY) or JotalLibrary()
+    return _library
+
+
+def place(cell, name, trans=db.Trans(), **parameters):
+    """Insert a variant of a jotal PCell into cell."""
+    library()
+    layout = cell.layout()
+    variant = layout.create_cell(name, LIBRARY, parameters)
+    if variant is None:
+        raise ValueError(f"no PCell {name} in library {LIBRARY}")
+    cell.insert(db.CellInstArray(variant.cell_index(), trans))
+    return variant

@@ -1,0 +1,4 @@
+// Well tap, no logic.
+module jotal_tap (VGND, VPWR);
+  inout VGND, VPWR;
+endmodule
