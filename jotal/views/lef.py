@@ -127,10 +127,11 @@ def main(argv=None):
     parser.add_argument("--cell")
     parser.add_argument("--gds")
     parser.add_argument("--cdl")
+    parser.add_argument("--class", dest="cell_class", default="CORE")
     parser.add_argument("--site", action="store_true", help="write the site LEF instead")
     args = parser.parse_args(argv)
     try:
-        text = site() if args.site else macro(args.gds, args.cdl, args.cell)
+        text = site() if args.site else macro(args.gds, args.cdl, args.cell, args.cell_class)
     except (LefError, ValueError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,63 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+CELLS := jotal_inv_8 jotal_tap
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/jotal_site.lef
+SOURCES := $(wildcard jotal/*.py jotal/*/*.py jotal/templates/*) tech/jotal.toml
+
+WELLTAP := jotal_tap
+
+.PHONY: all setup cells lef extract test pytest signoff pending lock views clean
+
+all: cells lef extract
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+cells: $(GDS)
+
+build/gds/%.gds: cells/%/layout.py $(SOURCES)
+	$(PYTHON) $< $@
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%/%.cdl jotal/views/lef.py jotal/templates/macro.lef.j2
+	$(PYTHON) -m jotal.views.lef $@ --cell $* --gds $< --cdl cells/$*/$*.cdl \
+		$(if $(filter $*,$(WELLTAP)),--class "CORE WELLTAP")
+
+build/lef/jotal_site.lef: tech/jotal.toml jotal/views/lef.py jotal/templates/site.lef.j2
+	$(PYTHON) -m jotal.views.lef $@ --site
+
+extract: cells
+	signoff extract signoff/jotal.toml $(CELLS)
+
+# Each stage prints its time, and a failing stage stops the run.
+stage = start=$$(date +%s); $(2); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	@$(call stage,layouts LEF extraction,$(MAKE) --no-print-directory all)
+	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
+	@$(call stage,signoff,signoff run signoff/jotal.toml)
+	@$(MAKE) --no-print-directory pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/jotal.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+lock:
+	cd ../shared/lock && find . -type f ! -name pending | while read file; do \
+		install -D -m 644 "$$file" "$(CURDIR)/$$file"; done
+
+views: lef
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+kit = "sky130A"
+[[rule]
+name = "licon.1"
+value = 0.170

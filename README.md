@@ -1,0 +1,42 @@
+# Jotal
+
+Jotal is a SKY130 standard-cell library of 16-track cells (5.44 um high, on a 0.46 um site) built from our own device PCells. Its central cells are fast capture registers for sensor readout, a TSPC flip-flop and a pulsed latch at drive 4, with an inverter and a well tap beside them. Every cell is generated from Python with klayout.db, checked by `signoff`, and characterised by our own ngspice runs on the extracted netlist.
+
+## Getting started
+
+On a fresh machine, from the project's root:
+
+```
+make setup     # Python packages of requirements.txt
+make           # cells, LEF and extracted netlists under build/
+make test      # the library, pytest, signoff, and the list of open items
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/jotal.toml` is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item that still fails is listed, with its reason, in `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of DRC, LVS, extraction, LEF, logic, Liberty, arcs, benches and rebuilt views |
+| Magic 8.3 and Netgen | extraction and LVS inside `signoff` |
+| KLayout 0.30 (Python module `klayout`) | PCells, cell layouts and the kit's DRC deck |
+| ngspice 45 | characterisation and benches |
+| Yosys, OpenROAD with OpenSTA | Liberty reading and the routed block |
+| Python 3.11 with jinja2 and pytest | generators and tests |
+
+The kit is sky130A under `$PDK_ROOT`. Every package named in the requirements is served here, so none is replaced.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `tech/jotal.toml` | the rule and template table, read by `jotal/tech.py` |
+| `jotal/` | layers, PCells (library `jotal`), cell frame, LEF writer and templates |
+| `cells/NAME/` | the schematic (`NAME.cdl`) and layout source (`layout.py`) of each cell |
+| `lef/`, `verilog/` | committed views; `make views` copies rebuilt LEF over the committed ones |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere |
+
+`make lock` copies the locked specification from the shared folder beside the project. CI never does this; `signoff` compares the copy with the lock itself.
