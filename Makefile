@@ -8,6 +8,7 @@ SOURCES := $(wildcard jotal/*.py jotal/*/*.py jotal/templates/*) tech/jotal.toml
 
 WELLTAP := jotal_tap
 
+.SECONDEXPANSION:
 .PHONY: all setup cells lef extract test pytest signoff pending lock views clean
 
 all: cells lef extract
@@ -22,7 +23,7 @@ build/gds/%.gds: cells/%/layout.py $(SOURCES)
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.cdl jotal/views/lef.py jotal/templates/macro.lef.j2
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl jotal/views/lef.py jotal/templates/macro.lef.j2
 	$(PYTHON) -m jotal.views.lef $@ --cell $* --gds $< --cdl cells/$*/$*.cdl \
 		$(if $(filter $*,$(WELLTAP)),--class "CORE WELLTAP")
 
