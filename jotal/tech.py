@@ -20,6 +20,7 @@ RULES = (
 AREA_RULES = ("li.6", "m1.6")
 BARE_RULES = ("licon.16", "licon.17")
 RULE_KEYS = {"name", "value", "meaning", "magic", "klayout"}
+RULE_OPTIONAL = {"own"}
 
 TEMPLATE_LENGTHS = (
     "site_width", "height", "track_pitch", "rail_width", "li1_rail_width",
@@ -43,6 +44,7 @@ class Rule:
     meaning: str
     magic: str
     klayout: str
+    own: str = "none"         # output of tech/jotal_extra.drc
 
 
 @dataclass(frozen=True)
@@ -68,17 +70,18 @@ class Tech:
 
         self.rules = {}
         for row in _list(data, "rule", source):
-            _keys(row, RULE_KEYS, RULE_KEYS, f"{source}: rule {row.get('name', '?')}")
+            _keys(row, RULE_KEYS, RULE_KEYS | RULE_OPTIONAL, f"{source}: rule {row.get('name', '?')}")
             name = row["name"]
             if name in self.rules:
                 raise TableError(f"{source}: rule {name} is given twice")
             if name not in RULES:
                 raise TableError(f"{source}: unknown rule {name}")
-            for place in ("magic", "klayout", "meaning"):
+            row.setdefault("own", "none")
+            for place in ("magic", "klayout", "meaning", "own"):
                 if not isinstance(row[place], str) or not row[place].strip():
                     raise TableError(f"{source}: rule {name} has no {place}")
             self.rules[name] = Rule(name, _rule_value(name, row["value"], source),
-                                    row["meaning"], row["magic"], row["klayout"])
+                                    row["meaning"], row["magic"], row["klayout"], row["own"])
         missing = [name for name in RULES if name not in self.rules]
         if missing:
             raise TableError(f"{source}: missing rule rows {', '.join(missing)}")
