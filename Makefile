@@ -9,9 +9,10 @@ SOURCES := $(wildcard jotal/*.py jotal/*/*.py jotal/templates/*) tech/jotal.toml
 WELLTAP := jotal_tap
 
 .SECONDEXPANSION:
-.PHONY: all setup cells lef extract test pytest signoff pending lock views clean
+.PHONY: all setup cells lef extract sweep rules extra-drc extra-drc-sweep fault-patches \
+	test pytest signoff pending lock views clean
 
-all: cells lef extract
+all: cells lef extract sweep
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -33,14 +34,32 @@ build/lef/jotal_site.lef: tech/jotal.toml jotal/views/lef.py jotal/templates/sit
 extract: cells
 	signoff extract signoff/jotal.toml $(CELLS)
 
+# The sweep is remade on every call, because a fault's patch must show in it.
+sweep:
+	$(PYTHON) -m jotal.sweep build/pcells
+
+rules:
+	$(PYTHON) -m jotal.checks.rule_sources
+
+extra-drc: cells sweep
+	$(PYTHON) -m jotal.checks.extra_drc $(GDS) build/pcells/*.gds
+
+extra-drc-sweep:
+	$(PYTHON) -m jotal.checks.extra_drc build/pcells/*.gds
+
+fault-patches:
+	$(PYTHON) tests/cases/faults/table_faults.py
+
 # Each stage prints its time, and a failing stage stops the run.
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 test:
 	@$(call stage,layouts LEF extraction,$(MAKE) --no-print-directory all)
+	@$(call stage,rule sources and own deck,$(MAKE) --no-print-directory rules extra-drc)
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
-	@$(call stage,signoff,signoff run signoff/jotal.toml)
+	@$(call stage,signoff cells,signoff run signoff/jotal.toml)
+	@$(call stage,signoff pcells,signoff run signoff/pcells.toml)
 	@$(MAKE) --no-print-directory pending
 
 pytest:

@@ -9,7 +9,7 @@ KITS = ("sky130A",)
 
 RULES = (
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8",
-    "licon.8a", "licon.11a", "licon.11", "licon.14", "licon.15", "licon.13",
+    "licon.8a", "licon.9", "licon.11a", "licon.11", "licon.14", "licon.15", "licon.13",
     "licon.16", "licon.17", "licon.12",
     "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
     "difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10",

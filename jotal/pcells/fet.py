@@ -34,6 +34,7 @@ class FetGeometry:
     gates: list               # poly boxes over the diff, left to right
     shapes: dict              # layer name: list of boxes
     gate_li1: db.Box | None
+    tie_li1: db.Box | None = None
 
 
 def licon_count(w, t=None):
@@ -52,8 +53,12 @@ def on_grid(value, where):
 
 
 def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
-                 gate_contact="none", bare=(), t=None):
-    """Boxes of a fingered FET, lengths in um, diff lower left at the origin."""
+                 gate_contact="none", bare=(), body="none", body_space=0.27, t=None):
+    """Boxes of a fingered FET, lengths in um, diff lower left at the origin.
+
+    A body tie is a tap strip along the diff on the side away from the gate
+    contact, body_space from the diff.
+    """
     t = t or tech()
     if device not in t.devices:
         raise FetError(f"unknown device {device}")
@@ -68,6 +73,8 @@ def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
         raise FetError(f"l = {l / 1000} um is under the {spec.l_min / 1000} um of {device}")
     if gate_contact not in ("top", "bottom", "none"):
         raise FetError(f"gate_contact must be top, bottom or none, not {gate_contact}")
+    if body not in ("tap", "none"):
+        raise FetError(f"body must be tap or none, not {body}")
     bare = set(bare)
     if bare - set(range(1, fingers)):
         raise FetError(f"only inner strips 1 to {fingers - 1} may go without licons, not {sorted(bare)}")
@@ -131,6 +138,8 @@ def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
     gate_li1 = None
     if gate_contact != "none":
         low = w + t["licon.14"]
+        if spec.polarity == "p":
+            low = max(low, w + t["nsd.5a"] + t["licon.9"])
         contacts = []
         for gate in gates:
             middle = (gate.left + gate.right) // 2
@@ -157,14 +166,46 @@ def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
         shapes["areaid.sc"] = [extent]
     diff = shapes["diff"][0]
     implant = _at_least(diff.enlarged(t["nsd.5a"], t["nsd.5a"]), t["nsd.1"])
-    shapes["nsdm" if spec.polarity == "n" else "psdm"] = [implant]
+    own, other = ("nsdm", "psdm") if spec.polarity == "n" else ("psdm", "nsdm")
+    shapes[own] = [implant]
+    shapes[other] = []
+    well = diff.enlarged(t["difftap.8"], t["difftap.8"])
+    tie = None
+    if body == "tap":
+        space = on_grid(nm(body_space, "body_space"), "body_space")
+        if space < t["difftap.3"]:
+            raise FetError(f"body_space {space / 1000} um is under the {t['difftap.3'] / 1000} um of difftap.3")
+        tie = tap_strip(0, -space - licon - 2 * t["licon.5a"], length, licon + 2 * t["licon.5a"], t)
+        for name, boxes in tie.items():
+            shapes.setdefault(name, []).extend(boxes)
+        shapes[other].append(_at_least(tie["tap"][0].enlarged(t["nsd.5a"], t["nsd.5a"]), t["nsd.1"]))
+        well += tie["tap"][0].enlarged(t["difftap.10"], t["difftap.10"])
     if spec.polarity == "p":
-        shapes["nwell"] = [_at_least(diff.enlarged(t["difftap.8"], t["difftap.8"]), t["nwell.1"])]
+        shapes["nwell"] = [_at_least(well, t["nwell.1"])]
 
-    geometry = FetGeometry(device, w, l, fingers, strips, gates, shapes, gate_li1)
+    geometry = FetGeometry(device, w, l, fingers, strips, gates, shapes, gate_li1,
+                           tie["li1"][0] if tie else None)
     if gate_contact == "bottom":
         _flip(geometry, w)
     return geometry
+
+
+def tap_strip(left, bottom, length, height, t=None):
+    """A tap strip filled with licons along its length, and li1 over them."""
+    t = t or tech()
+    licon, pitch = t["licon.1"], t["licon.1"] + t["licon.2"]
+    room = length - 2 * t["licon.7"] - licon
+    if room < 0 or height < licon + 2 * t["licon.5a"]:
+        raise FetError(f"a tap {length / 1000} by {height / 1000} um holds no licon")
+    count = room // pitch + 1
+    span = count * licon + (count - 1) * t["licon.2"]
+    start = left + (length - span) // 2
+    start -= start % GRID
+    middle = bottom + (height - licon) // 2
+    middle -= middle % GRID
+    licons = [db.Box(start + k * pitch, middle, start + k * pitch + licon, middle + licon) for k in range(count)]
+    li1 = db.Box(start - t["li.5"], middle, start + span + t["li.5"], middle + licon)
+    return {"tap": [db.Box(left, bottom, left + length, bottom + height)], "licon1": licons, "li1": [li1]}
 
 
 def _at_least(box, size):
@@ -188,6 +229,8 @@ def _flip(geometry, w):
             strip.li1 = strip.li1.transformed(mirror)
     if geometry.gate_li1:
         geometry.gate_li1 = geometry.gate_li1.transformed(mirror)
+    if geometry.tie_li1:
+        geometry.tie_li1 = geometry.tie_li1.transformed(mirror)
 
 
 def draw(cell, geometry, trans=db.Trans()):
@@ -210,6 +253,9 @@ class Fet(db.PCellDeclarationHelper):
         self.param("gate_contact", self.TypeString, "Gate contact", default="none",
                    choices=[["top", "top"], ["bottom", "bottom"], ["none", "none"]])
         self.param("bare", self.TypeString, "Strips without licon", default="")
+        self.param("body", self.TypeString, "Body tie", default="none",
+                   choices=[["none", "none"], ["tap", "tap"]])
+        self.param("body_space", self.TypeDouble, "Body tie to diff", default=0.27, unit="um")
 
     def display_text_impl(self):
         return f"{self.device} w={self.w} l={self.l} nf={self.fingers}"
@@ -217,5 +263,5 @@ class Fet(db.PCellDeclarationHelper):
     def produce_impl(self):
         bare = [int(item) for item in self.bare.replace(",", " ").split()]
         geometry = fet_geometry(self.device, self.w, self.l, self.fingers, self.inside_sc,
-                                self.gate_contact, bare)
+                                self.gate_contact, bare, self.body, self.body_space)
         draw(self.cell, geometry)

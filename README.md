@@ -12,7 +12,7 @@ make           # cells, LEF and extracted netlists under build/
 make test      # the library, pytest, signoff, and the list of open items
 ```
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/jotal.toml` is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item that still fails is listed, with its reason, in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/jotal.toml` (the library) or `signoff run signoff/pcells.toml` (the PCell sweep) is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item that still fails is listed, with its reason, in `signoff/pending`.
 
 ## Tools
 
@@ -32,11 +32,22 @@ The kit is sky130A under `$PDK_ROOT`. Every package named in the requirements is
 | Path | Contents |
 |---|---|
 | `tech/jotal.toml` | the rule and template table, read by `jotal/tech.py` |
-| `jotal/` | layers, PCells (library `jotal`), cell frame, LEF writer and templates |
+| `tech/jotal_extra.drc` | our own KLayout deck for licon.12, licon.15 and licon.16 |
+| `jotal/` | layers, PCells (library `jotal`), cell frame, PCell sweep, LEF writer, templates and own checks |
 | `cells/NAME/` | the schematic (`NAME.cdl`) and layout source (`layout.py`) of each cell |
-| `lef/`, `verilog/` | committed views; `make views` copies rebuilt LEF over the committed ones |
+| `lef/`, `verilog/` | committed views |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the contact rules and the design review table |
 | `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere |
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make sweep` | the PCell sweep layouts and their schematics, both from the parameter list in `jotal/sweep.py` |
+| `make rules` | compares every value of the rule table with the Magic tech file, the kit's KLayout deck and our own deck |
+| `make extra-drc` | runs our own deck, `tech/jotal_extra.drc`, on every built cell and the sweep |
+| `make fault-patches` | remakes the rule-table fault patches in `tests/cases/faults` after the table changes |
+| `make views` | copies the rebuilt LEF over the committed views |
 
 `make lock` copies the locked specification from the shared folder beside the project. CI never does this; `signoff` compares the copy with the lock itself.
