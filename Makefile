@@ -9,6 +9,7 @@ SOURCES := $(wildcard jotal/*.py jotal/*/*.py jotal/templates/*) tech/jotal.toml
 WELLTAP := jotal_tap
 
 .SECONDEXPANSION:
+.DELETE_ON_ERROR:
 .PHONY: all setup cells lef extract sweep rules extra-drc extra-drc-sweep fault-patches \
 	test pytest signoff pending lock views clean
 

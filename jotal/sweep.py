@@ -6,7 +6,8 @@ import klayout.db as db
 
 from jotal.layers import layer
 from jotal.pcells import place
-from jotal.pcells.fet import fet_geometry, tap_strip
+from jotal.pcells.fet import fet_geometry
+from jotal.pcells.tap import tap_strip
 from jotal.tech import nm, tech
 
 DEVICES = ("nfet_01v8", "pfet_01v8")

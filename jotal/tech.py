@@ -13,11 +13,12 @@ RULES = (
     "licon.16", "licon.17", "licon.12",
     "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
     "difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10",
-    "difftap.11", "nsd.5a", "nsd.1", "nwell.1", "npc.1",
+    "difftap.11", "nsd.5a", "nsd.1", "nsd.10b", "nwell.1", "npc.1",
     "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2",
     "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
+    "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5", "m2.6",
 )
-AREA_RULES = ("li.6", "m1.6")
+AREA_RULES = ("li.6", "m1.6", "nsd.10b", "m2.6")
 BARE_RULES = ("licon.16", "licon.17")
 RULE_KEYS = {"name", "value", "meaning", "magic", "klayout"}
 RULE_OPTIONAL = {"own"}

@@ -77,3 +77,11 @@ def test_gate_contact_below_mirrors_above():
     assert top.gate_li1.bottom > 1000
     assert bottom.gate_li1.top < 0
     assert top.gate_li1.bottom - 1000 == -bottom.gate_li1.top
+
+
+def test_place_raises_what_the_pcell_refused():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    with pytest.raises(FetError, match="under the 0.42"):
+        place(top, "fet", device="nfet_01v8", w=0.41, l=0.15, fingers=1)

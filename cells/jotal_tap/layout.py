@@ -1,9 +1,12 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from jotal.frame import Frame
+from jotal.pcells import place
 from jotal.tech import tech
 
 NAME = "jotal_tap"
@@ -17,7 +20,6 @@ def build():
     overhang = t["well_overhang"]
     licon = t["licon.1"]
     left = (frame.width - licon) // 2
-    right = left + licon
 
     # Each tap takes the implant opposite to the row's, with an edge strip of
     # the row's own implant kept at the rail so that abutting cells see no notch.
@@ -35,13 +37,10 @@ def build():
     frame.box("psdm", 0, frame.height - edge, frame.width, frame.height + overhang)
 
     # TAPS TO RAILS
-    for bottom, top, rail in ((ptap_bottom, ptap_top, 0), (ntap_bottom, ntap_top, frame.height)):
-        frame.box("tap", left, bottom, right, top)
-        middle = (bottom + top) // 2
-        frame.box("licon1", left, middle - licon // 2, right, middle + licon // 2)
-        li1_bottom = min(rail, middle - licon // 2 - t["li.5"])
-        li1_top = max(rail, middle + licon // 2 + t["li.5"])
-        frame.box("li1", left, li1_bottom, right, li1_top)
+    for kind, bottom, rail in (("ptap", ptap_bottom, 0), ("ntap", ntap_bottom, frame.height)):
+        place(frame.cell, "tap", db.Trans(db.Vector(left, bottom)),
+              kind=kind, width=licon / 1000, height=TAP_HEIGHT / 1000)
+        frame.box("li1", left, min(rail, bottom), left + licon, max(rail, bottom + TAP_HEIGHT))
     return frame
 
 

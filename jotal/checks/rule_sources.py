@@ -161,6 +161,9 @@ class Deck:
                 self.loose.append((number, CONSTANT.match(line).group(1)))
 
 
+NESTED = re.compile(r"\([^()]*\)")
+
+
 def _call_limit(line, start):
     """The limit of one output line: the number in the call just before .output, else the message."""
     if start > 0 and line[start - 1] == ")":
@@ -169,6 +172,9 @@ def _call_limit(line, start):
             depth += {")": 1, "(": -1}.get(line[index], 0)
             if depth == 0:
                 arguments = RANGE.sub(r"\1", line[index + 1:start - 1])
+                # A nested call selects shapes (width == 0.15); its numbers are no limit.
+                while NESTED.search(arguments):
+                    arguments = NESTED.sub(" ", arguments)
                 numbers = NUMBER.findall(arguments)
                 if len(numbers) == 1:
                     return numbers[0]

@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from jotal.layers import layer
+from jotal.pcells.base import JotalPCell
+from jotal.pcells.tap import GRID, at_least, tap_strip
 from jotal.tech import nm, tech
-
-GRID = 5                      # manufacturing grid, nm
 
 
 class FetError(ValueError):
@@ -165,7 +165,7 @@ def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
                 extent += box
         shapes["areaid.sc"] = [extent]
     diff = shapes["diff"][0]
-    implant = _at_least(diff.enlarged(t["nsd.5a"], t["nsd.5a"]), t["nsd.1"])
+    implant = at_least(diff.enlarged(t["nsd.5a"], t["nsd.5a"]), t["nsd.1"])
     own, other = ("nsdm", "psdm") if spec.polarity == "n" else ("psdm", "nsdm")
     shapes[own] = [implant]
     shapes[other] = []
@@ -178,43 +178,16 @@ def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
         tie = tap_strip(0, -space - licon - 2 * t["licon.5a"], length, licon + 2 * t["licon.5a"], t)
         for name, boxes in tie.items():
             shapes.setdefault(name, []).extend(boxes)
-        shapes[other].append(_at_least(tie["tap"][0].enlarged(t["nsd.5a"], t["nsd.5a"]), t["nsd.1"]))
+        shapes[other].append(at_least(tie["tap"][0].enlarged(t["nsd.5a"], t["nsd.5a"]), t["nsd.1"]))
         well += tie["tap"][0].enlarged(t["difftap.10"], t["difftap.10"])
     if spec.polarity == "p":
-        shapes["nwell"] = [_at_least(well, t["nwell.1"])]
+        shapes["nwell"] = [at_least(well, t["nwell.1"])]
 
     geometry = FetGeometry(device, w, l, fingers, strips, gates, shapes, gate_li1,
                            tie["li1"][0] if tie else None)
     if gate_contact == "bottom":
         _flip(geometry, w)
     return geometry
-
-
-def tap_strip(left, bottom, length, height, t=None):
-    """A tap strip filled with licons along its length, and li1 over them."""
-    t = t or tech()
-    licon, pitch = t["licon.1"], t["licon.1"] + t["licon.2"]
-    room = length - 2 * t["licon.7"] - licon
-    if room < 0 or height < licon + 2 * t["licon.5a"]:
-        raise FetError(f"a tap {length / 1000} by {height / 1000} um holds no licon")
-    count = room // pitch + 1
-    span = count * licon + (count - 1) * t["licon.2"]
-    start = left + (length - span) // 2
-    start -= start % GRID
-    middle = bottom + (height - licon) // 2
-    middle -= middle % GRID
-    licons = [db.Box(start + k * pitch, middle, start + k * pitch + licon, middle + licon) for k in range(count)]
-    li1 = db.Box(start - t["li.5"], middle, start + span + t["li.5"], middle + licon)
-    return {"tap": [db.Box(left, bottom, left + length, bottom + height)], "licon1": licons, "li1": [li1]}
-
-
-def _at_least(box, size):
-    grow_x = max(0, size - box.width())
-    grow_y = max(0, size - box.height())
-    grow_x += grow_x % (2 * GRID)
-    grow_y += grow_y % (2 * GRID)
-    return db.Box(box.left - grow_x // 2, box.bottom - grow_y // 2,
-                  box.right + grow_x // 2, box.top + grow_y // 2)
 
 
 def _flip(geometry, w):
@@ -241,7 +214,7 @@ def draw(cell, geometry, trans=db.Trans()):
             cell.shapes(index).insert(box.transformed(trans))
 
 
-class Fet(db.PCellDeclarationHelper):
+class Fet(JotalPCell):
     def __init__(self):
         super().__init__()
         self.param("device", self.TypeString, "Device", default="nfet_01v8",
@@ -260,7 +233,7 @@ class Fet(db.PCellDeclarationHelper):
     def display_text_impl(self):
         return f"{self.device} w={self.w} l={self.l} nf={self.fingers}"
 
-    def produce_impl(self):
+    def produce_shapes(self):
         bare = [int(item) for item in self.bare.replace(",", " ").split()]
         geometry = fet_geometry(self.device, self.w, self.l, self.fingers, self.inside_sc,
                                 self.gate_contact, bare, self.body, self.body_space)
