@@ -10,7 +10,7 @@ WELLTAP := jotal_tap
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: all setup cells lef extract sweep rules extra-drc extra-drc-sweep fault-patches \
+.PHONY: all setup cells lef extract sweep rules extra-drc extra-drc-sweep fault-patches template \
 	test pytest signoff pending lock views clean
 
 all: cells lef extract sweep
@@ -38,6 +38,7 @@ extract: cells
 # The sweep is remade on every call, because a fault's patch must show in it.
 sweep:
 	$(PYTHON) -m jotal.sweep build/pcells
+	$(PYTHON) cells/guard_pair/layout.py build/pcells/guard_pair.gds
 
 rules:
 	$(PYTHON) -m jotal.checks.rule_sources
@@ -50,6 +51,16 @@ extra-drc-sweep:
 
 fault-patches:
 	$(PYTHON) tests/cases/faults/table_faults.py
+	$(PYTHON) tests/cases/faults/code_faults.py
+
+FLOPS := jotal_dfftspc_4 jotal_dffpl_4 jotal_dfrtspc_4
+
+template: $(CELLS:%=template-%)
+
+# No file is made, so every call checks every cell.
+template-%: build/gds/%.gds cells/$$*/$$*.cdl jotal/checks/template.py
+	$(PYTHON) -m jotal.checks.template --gds $< --cdl cells/$*/$*.cdl --cell $* \
+		$(if $(filter $*,$(FLOPS)),--flop)
 
 # Each stage prints its time, and a failing stage stops the run.
 stage = start=$$(date +%s); $(2); status=$$?; \
@@ -57,7 +68,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 
 test:
 	@$(call stage,layouts LEF extraction,$(MAKE) --no-print-directory all)
-	@$(call stage,rule sources and own deck,$(MAKE) --no-print-directory rules extra-drc)
+	@$(call stage,rule sources own deck template,$(MAKE) --no-print-directory rules extra-drc template)
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 	@$(call stage,signoff cells,signoff run signoff/jotal.toml)
 	@$(call stage,signoff pcells,signoff run signoff/pcells.toml)

@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import tomllib
 
@@ -13,15 +14,25 @@ def fault_entries():
         return tomllib.load(handle)["fault"]
 
 
-def test_table_patches_are_current(tmp_path):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("table_faults", FAULTS / "table_faults.py")
+def generator(name):
+    spec = importlib.util.spec_from_file_location(name, FAULTS / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def test_table_patches_are_current():
+    module = generator("table_faults")
     text = (ROOT / "tech" / "jotal.toml").read_text()
     for rule, value in module.PAST.items():
         name = "table_" + rule.replace(".", "_") + ".patch"
         assert (FAULTS / name).read_text() == module.patch(rule, value, text), f"{name} is stale; run make fault-patches"
+
+
+def test_code_patches_are_current():
+    module = generator("code_faults")
+    for name in module.FAULTS:
+        assert (FAULTS / f"{name}.patch").read_text() == module.patch(name), f"{name} is stale; run make fault-patches"
 
 
 @pytest.mark.parametrize("entry", fault_entries(), ids=lambda entry: entry["name"])

@@ -114,9 +114,11 @@ def guard_ring_geometry(kind="ptap", inner_width=2.0, inner_height=2.0, ring=0.2
     # The side rows stop a licon space short of the end rows, which run into the corners.
     offset = (ring - licon) // 2
     offset -= offset % GRID
+    # The end rows also stay li.5 inside the li1 ring's corners.
     licons = []
+    ends = max(t["licon.7"], offset + t["li.5"])
     for y in (outer.bottom + offset, outer.top - offset - licon):
-        licons += [db.Box(x, y, x + licon, y + licon) for x in _fill(outer.left, outer.right, t["licon.7"], t)]
+        licons += [db.Box(x, y, x + licon, y + licon) for x in _fill(outer.left, outer.right, ends, t)]
     low = outer.bottom + offset + licon + t["licon.2"]
     high = outer.top - offset - licon - t["licon.2"]
     for x in (outer.left + offset, outer.right - offset - licon):

@@ -1,0 +1,5 @@
+* template_case with a width that is no number
+.SUBCKT template_case VGND VNB VPB VPWR
+*.PININFO VGND:I VNB:I VPB:I VPWR:I
+XN1 N1 N2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15
+.ENDS template_case
