@@ -28,7 +28,7 @@ Findings on the plan
      - Moving a table value 0.005 um past its limit does not change the drawing for licon.12, licon.13 and licon.17, nor for centred licon.5c and licon.7 at most widths. For licon.15 the drawing and our deck's limit move together. Such faults cannot fire, and signoff's fault check fails.
      - high
      - Table-shift faults are used only where the value sets a drawn edge, and the sweep includes tight strip widths (0.29 + 0.34 k um). The other rules get structures drawn directly. Our deck takes its limits from SKY130 Process Design Rules, licon, and rule_sources.py compares them with the table.
-     - Not built yet. [[fault]] entries in ``signoff/pcells.toml`` and pytest of our own deck.
+     - Built. Eighteen [[fault]] entries in ``signoff/pcells.toml``, caught in the faults check of ``signoff run signoff/pcells.toml``, and ``tests/test_extra_drc.py`` on the structures of ``tests/cases/rules``.
    * - R3
      - In floating point, floor((0.63 - 0.12 - 0.17) / 0.34) is 0, so a 0.63 um strip got one licon instead of two. Widths of 0.97, 1.65, 3.01 and 5.39 um fail the same way.
      - high
@@ -48,7 +48,7 @@ Findings on the plan
      - A flop as wide as dfxtp_4 takes 19 sites, which is 47.5456 um2 and above the stated 47.5 um2. A flop with reset, keepers and a clock buffer does not fit in 19 sites with one device row.
      - medium
      - The limit is 47.6 um2 (19 sites). Flops use two device rows per well, and a floorplan is drawn before the layout.
-     - Not built yet. Spec rows \*_area and the site count in the template check.
+     - Partly built. The template check refuses a flop wider than 19 sites (``tests/test_template.py``). The spec rows \*_area wait for the flops.
    * - R7
      - A passing removal leaves Q at its reset value. There is no clock-to-Q to push out, so the search has nothing to measure on its passing side.
      - high
@@ -58,7 +58,7 @@ Findings on the plan
      - Sweep FETs with no tap nearby trip LU.2, LU.3 and nwell.4 in Magic. Separate ground nets for bodies and ptaps are shorted by the substrate, and LVS cannot match.
      - high
      - The sweep has taps or guard rings within 14 um, one substrate net and an ntap in every nwell. The fet PCell gets a body-tie option.
-     - Not built yet. DRC and LVS of the PCell sweep in ``signoff/pcells.toml``.
+     - Built. DRC in both engines and LVS of the sweep cells in ``signoff run signoff/pcells.toml``.
    * - R9
      - A trial pulsed latch with a three-inverter chain gave a 164 ps pulse, a hold near 210 ps and a least clock-to-Q near 197 ps, which is a shift margin of about -13 ps. A clock slew of 1.5 ns cut the pulse by 40%.
      - high
@@ -73,7 +73,7 @@ Findings on the plan
      - Signoff's own simulations (mismatch samples, fault copies, logic and arcs) add up to about 34 core-minutes, and a 2-core machine would run past 60 minutes.
      - high
      - The budget is counted for 8 and for 2 cores. One margins bench holds all flops, fault builds never characterise, and CI is timed on 2 cores at every issue that changes it.
-     - Partly built. ``.ci/run`` prints the time of every stage. The 2-core timing with taskset comes with later stages.
+     - Partly built. ``.ci/run`` prints the time of every stage, and it was run once on two cores with taskset. The characterisation and mismatch stages come later.
    * - R12
      - The retention cross-check (leakage times time over capacitance) predicts volts of droop on a node that a keeper holds within millivolts. It could never catch a factor of two.
      - medium
@@ -122,3 +122,33 @@ must follow when it is written.
      - medium (needs a missing or one-sided keeper)
      - Each held clock phase is run once with D unchanged and once with D inverted after the hold time. Every node is compared with the level it must have for that D.
      - Not built yet. Listed in ``signoff/pending``.
+
+Found while building
+--------------------
+
+These cases turned up in the first signoff runs of the PCells. They change details of the plan, not its structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - With centred licons, a strip of 0.29 + 0.34 k um keeps its licon count when licon.5c drops from 0.060 to 0.055, so the drawing does not change and the fault could not fire. The count grows at 0.285 + 0.34 k um.
+     - medium
+     - The sweep holds both families of widths (0.625, 0.965, 1.305, 1.645 and 0.63, 0.97, 1.31, 1.65 um).
+     - Built. Fault licon_5c_past_limit, caught by Magic's licon.5c in ``signoff run signoff/pcells.toml``.
+   * - B2
+     - A gate contact 0.190 um from a p diff fails Magic, which checks a poly licon against the psdm edge as well (0.235 um, licon.9 plus psdm.5a).
+     - medium
+     - The table carries licon.9 (0.110 um), and the fet PCell places a pFET's gate contact at the larger of licon.14 and psdm.5a plus licon.9.
+     - Built. DRC of sweep_pfet and sweep_pfet_sc.
+   * - B3
+     - KLayout reports an error raised inside a PCell and goes on with an empty variant, so a refused parameter left a cell without its devices and the build still passed.
+     - high
+     - Every PCell keeps its error, and ``place()`` raises it again.
+     - Built. ``tests/test_fet.py``, test_place_raises_what_the_pcell_refused.
