@@ -7,13 +7,18 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/jotal_site.lef
 SOURCES := $(wildcard jotal/*.py jotal/*/*.py jotal/templates/*) tech/jotal.toml
 
 WELLTAP := jotal_tap
+LOGIC := jotal_inv_8
+LIBS := build/lib/jotal__tt_025C_1v80.lib build/lib/jotal__ss_100C_1v60.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := $(wildcard jotal/characterise/*.py) characterise/settings.toml
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: all setup cells lef extract sweep rules extra-drc extra-drc-sweep fault-patches template \
+.PHONY: all setup cells lef extract characterise liberty verilog sweep rules extra-drc extra-drc-sweep \
+	fault-patches template \
 	test pytest signoff pending lock views clean
 
-all: cells lef extract sweep
+all: cells lef extract characterise liberty verilog sweep
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -32,8 +37,31 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl jotal/views/lef.py jotal/temp
 build/lef/jotal_site.lef: tech/jotal.toml jotal/views/lef.py jotal/templates/site.lef.j2
 	$(PYTHON) -m jotal.views.lef $@ --site
 
-extract: cells
-	signoff extract signoff/jotal.toml $(CELLS)
+extract: $(LOGIC:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/jotal.toml $*
+
+# CHARACTERISATION
+# The two corners run side by side, each in its own ngspice process.
+characterise:
+	@$(MAKE) --no-print-directory -j2 build/characterise/tt/results.json build/characterise/ss/results.json
+
+build/characterise/%/results.json: $(LOGIC:%=build/extracted/%.spice) $(CHARACTERISER)
+	$(PYTHON) -m jotal.characterise $* $(LOGIC)
+
+liberty: $(LIBS)
+
+build/lib/jotal__tt_025C_1v80.lib: build/characterise/tt/results.json lef jotal/views/liberty.py jotal/templates/liberty.lib.j2
+	$(PYTHON) -m jotal.views.liberty $< $@ --cells $(CELLS) --lef build/lef
+
+build/lib/jotal__ss_100C_1v60.lib: build/characterise/ss/results.json lef jotal/views/liberty.py jotal/templates/liberty.lib.j2
+	$(PYTHON) -m jotal.views.liberty $< $@ --cells $(CELLS) --lef build/lef
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/jotal__tt_025C_1v80.lib cells/$$*/$$*.cdl jotal/views/verilog.py jotal/templates/cell.v.j2
+	$(PYTHON) -m jotal.views.verilog $* $@ --liberty $<
 
 # The sweep is remade on every call, because a fault's patch must show in it.
 sweep:
@@ -67,7 +95,8 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 test:
-	@$(call stage,layouts LEF extraction,$(MAKE) --no-print-directory all)
+	@$(call stage,layouts LEF extraction,$(MAKE) --no-print-directory cells lef extract sweep)
+	@$(call stage,characterisation,$(MAKE) --no-print-directory characterise liberty verilog)
 	@$(call stage,rule sources own deck template,$(MAKE) --no-print-directory rules extra-drc template)
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 	@$(call stage,signoff cells,signoff run signoff/jotal.toml)
@@ -88,8 +117,10 @@ lock:
 	cd ../shared/lock && find . -type f ! -name pending | while read file; do \
 		install -D -m 644 "$$file" "$(CURDIR)/$$file"; done
 
-views: lef
+views: lef liberty verilog
 	cp build/lef/*.lef lef/
+	mkdir -p lib && cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build

@@ -1,0 +1,115 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+MAX_TRANSITION = 1.5          # ns, the largest input slew of the grid
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def condition(corner):
+    """Kit-style corner name, such as tt_025C_1v80."""
+    return f"{corner['process']}_{int(corner['temp']):03d}C_{corner['vdd']:.2f}".replace(".", "v")
+
+
+def library_name(corner):
+    return f"jotal__{condition(corner)}"
+
+
+def area(lef):
+    match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", Path(lef).read_text())
+    if not match:
+        raise LibertyError(f"{lef}: no SIZE")
+    return round(float(match[1]) * float(match[2]), 6)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def numbers(values):
+    return ", ".join(number(value) for value in values)
+
+
+def rows(table):
+    return ", \\\n                        ".join(f'"{numbers(row)}"' for row in table)
+
+
+def cell_view(name, result, lef):
+    if result is None:
+        return {"name": name, "area": area(lef), "physical": True, "leakage": [], "inputs": [], "outputs": []}
+    capacitance = result["capacitance"]
+    leakage = result["leakage"]
+    return {
+        "name": name,
+        "area": area(lef),
+        "physical": False,
+        "leakage": leakage,
+        "cell_leakage": sum(item["value_nw"] for item in leakage) / len(leakage),
+        "inputs": [{
+            "name": result["input"],
+            "capacitance": max(capacitance["rise"], capacitance["fall"]),
+            "rise_capacitance": capacitance["rise"],
+            "fall_capacitance": capacitance["fall"],
+        }],
+        "outputs": [{
+            "name": result["output"],
+            "function": result["function"],
+            "max_capacitance": result["max_capacitance"],
+            "arcs": [{
+                "related": result["input"],
+                "sense": result["sense"],
+                "index_1": result["index_1"],
+                "index_2": result["index_2"],
+                "tables": result["tables"],
+            }],
+        }],
+    }
+
+
+def render(results, cells, lefs):
+    corner = results["corner"]
+    views = [cell_view(name, results["cells"].get(name), lefs[name]) for name in cells]
+    logic = [view for view in views if not view["physical"]]
+    if not logic:
+        raise LibertyError("no characterised cell")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = environment.get_template("liberty.lib.j2")
+    thresholds = results["settings"]["thresholds"]
+    first = logic[0]["outputs"][0]["arcs"][0]
+    return template.render(
+        library=library_name(corner), condition=condition(corner), corner=corner, thresholds=thresholds,
+        max_transition=MAX_TRANSITION, index_1=first["index_1"],
+        index_2_template=list(range(1, len(first["index_2"]) + 1)), cells=views,
+        number=number, numbers=numbers, rows=rows, pct=lambda share: number(share * 100))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a corner's Liberty from the characterisation results")
+    parser.add_argument("results")
+    parser.add_argument("out")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--lef", default="lef")
+    args = parser.parse_args(argv)
+    try:
+        results = json.loads(Path(args.results).read_text())
+        text = render(results, args.cells, {name: Path(args.lef) / f"{name}.lef" for name in args.cells})
+    except (OSError, ValueError, KeyError) as error:
+        print(f"liberty: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
