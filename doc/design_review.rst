@@ -53,7 +53,7 @@ Findings on the plan
      - A passing removal leaves Q at its reset value. There is no clock-to-Q to push out, so the search has nothing to measure on its passing side.
      - high
      - Removal and the RESET_B pulse are searched as pass or fail.
-     - Not built yet. Signoff arcs on jotal_dfrtspc_4 and pytest of the search approached from both sides.
+     - Partly built. The pass-or-fail search is in ``jotal/characterise/search.py`` with pytest cases on a step in both directions (``tests/test_search.py``). Signoff's arcs on jotal_dfrtspc_4 wait for the cell.
    * - R8
      - Sweep FETs with no tap nearby trip LU.2, LU.3 and nwell.4 in Magic. Separate ground nets for bodies and ptaps are shorted by the substrate, and LVS cannot match.
      - high
@@ -68,7 +68,7 @@ Findings on the plan
      - Plain bisection for setup, hold, recovery and removal takes about 1,900 transients a corner, or 27 minutes against a budget of 15.
      - medium
      - A secant search warm-started from the neighbouring grid point, with one reference clock-to-Q per slew pair, needs about 700 transients. The characteriser prints its counts and times.
-     - Not built yet. The characteriser's transient counts and the CI stage times.
+     - Partly built. The warm-started secant search and its pytest cases are in place, and the characteriser prints its transients and time per cell and corner. The flops' constraint budget is measured when they are characterised.
    * - R11
      - Signoff's own simulations (mismatch samples, fault copies, logic and arcs) add up to about 34 core-minutes, and a 2-core machine would run past 60 minutes.
      - high
@@ -152,3 +152,8 @@ These cases turned up in the first signoff runs of the PCells. They change detai
      - high
      - Every PCell keeps its error, and ``place()`` raises it again.
      - Built. ``tests/test_fet.py``, test_place_raises_what_the_pcell_refused.
+   * - B4
+     - The plan's tap bench measures the resistance from VPB to VPWR and from VNB to VGND, but signoff extracts the taps as wires, so the tap's netlist holds only VGND, VPWR and the capacitance between them.
+     - low
+     - The tap bench measures the DC current between the rails (a binding row of at most 1 nA, which a short would break) and prints the rail capacitance.
+     - Built. Row tap_rail_current in ``signoff run signoff/jotal.toml``.
