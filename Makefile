@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := jotal_inv_8 jotal_tap
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jotal_site.lef
-SOURCES := $(wildcard jotal/*.py jotal/*/*.py jotal/templates/*) tech/jotal.toml
+SOURCES := $(wildcard jotal/*.py jotal/pcells/*.py) tech/jotal.toml
 
 WELLTAP := jotal_tap
 LOGIC := jotal_inv_8

@@ -1,26 +1,19 @@
 import argparse
 import sys
-from pathlib import Path
 
-import jinja2
 import klayout.db as db
 
 from jotal.layers import LAYERS
 from jotal.tech import tech
+from jotal.views import emit, template
 from jotal.views.cdl import SUPPLIES, ports
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 ROUTING = ("li1", "met1")
 LABELS = {"li1.label": "li1", "met1.label": "met1", "nwell.label": "nwell", "pwell.label": "pwell"}
 
 
 class LefError(ValueError):
     pass
-
-
-def _environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
 def _um(value):
@@ -110,14 +103,14 @@ def macro(gds, cdl, name, cell_class="CORE", t=None):
         if not rest.is_empty():
             obstructions.append((layer, _rects(rest)))
 
-    return _environment().get_template("macro.lef.j2").render(
+    return template("macro.lef.j2").render(
         name=name, cell_class=cell_class, width=_um(outline.width()), height=_um(outline.height()),
         site=t.site, pins=pins, obstructions=obstructions)
 
 
 def site(t=None):
     t = t or tech()
-    return _environment().get_template("site.lef.j2").render(
+    return template("site.lef.j2").render(
         site=t.site, width=_um(t["site_width"]), height=_um(t["height"]))
 
 
@@ -130,15 +123,8 @@ def main(argv=None):
     parser.add_argument("--class", dest="cell_class", default="CORE")
     parser.add_argument("--site", action="store_true", help="write the site LEF instead")
     args = parser.parse_args(argv)
-    try:
-        text = site() if args.site else macro(args.gds, args.cdl, args.cell, args.cell_class)
-    except (LefError, ValueError) as error:
-        print(f"lef: {error}", file=sys.stderr)
-        return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return 0
+    return emit("lef", args.out, lambda: site() if args.site else macro(args.gds, args.cdl, args.cell, args.cell_class),
+                (LefError, ValueError))
 
 
 if __name__ == "__main__":

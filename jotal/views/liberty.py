@@ -4,9 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-import jinja2
+from jotal.views import emit, template
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 MAX_TRANSITION = 1.5          # ns, the largest input slew of the grid
 
 
@@ -80,12 +79,9 @@ def render(results, cells, lefs):
     logic = [view for view in views if not view["physical"]]
     if not logic:
         raise LibertyError("no characterised cell")
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("liberty.lib.j2")
     thresholds = results["settings"]["thresholds"]
     first = logic[0]["outputs"][0]["arcs"][0]
-    return template.render(
+    return template("liberty.lib.j2").render(
         library=library_name(corner), condition=condition(corner), corner=corner, thresholds=thresholds,
         max_transition=MAX_TRANSITION, index_1=first["index_1"],
         index_2_template=list(range(1, len(first["index_2"]) + 1)), cells=views,
@@ -99,16 +95,8 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--lef", default="lef")
     args = parser.parse_args(argv)
-    try:
-        results = json.loads(Path(args.results).read_text())
-        text = render(results, args.cells, {name: Path(args.lef) / f"{name}.lef" for name in args.cells})
-    except (OSError, ValueError, KeyError) as error:
-        print(f"liberty: {error}", file=sys.stderr)
-        return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return 0
+    lefs = {name: Path(args.lef) / f"{name}.lef" for name in args.cells}
+    return emit("liberty", args.out, lambda: render(json.loads(Path(args.results).read_text()), args.cells, lefs))
 
 
 if __name__ == "__main__":

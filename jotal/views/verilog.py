@@ -4,11 +4,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-import jinja2
-
+from jotal.views import emit, template
 from jotal.views.cdl import ports
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 ROOT = Path(__file__).resolve().parents[2]
 
 # Specify delays are the Liberty tables' entry at the second input slew and the
@@ -92,10 +90,8 @@ def model(cell, cdl, functions, liberty):
             declarations.append((port, "inout"))
         else:
             declarations.append((port, direction.lower()))
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     found = arcs(liberty, cell) if functions else []
-    return environment.get_template("cell.v.j2").render(
+    return template("cell.v.j2").render(
         name=cell, source=liberty if functions else Path(cdl).resolve().relative_to(ROOT), sentence=SENTENCES[cell],
         ports=[port for port, _ in cell_ports], declarations=declarations,
         assignments=list(functions.items()), arcs=found)
@@ -107,16 +103,8 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--liberty", default="lib/jotal__tt_025C_1v80.lib")
     args = parser.parse_args(argv)
-    try:
-        functions = functions_of(args.cell)
-        text = model(args.cell, ROOT / "cells" / args.cell / f"{args.cell}.cdl", functions, args.liberty)
-    except (OSError, ValueError, KeyError) as error:
-        print(f"verilog: {error}", file=sys.stderr)
-        return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return 0
+    cdl = ROOT / "cells" / args.cell / f"{args.cell}.cdl"
+    return emit("verilog", args.out, lambda: model(args.cell, cdl, functions_of(args.cell), args.liberty))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,241 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from jotal.views import emit, template
+from jotal.views.benches import read_record, shown
+from jotal.views.cdl import ports
+from jotal.views.verilog import SENTENCES, _block
+
+ROOT = Path(__file__).resolve().parents[2]
+LIBERTIES = ["lib/jotal__tt_025C_1v80.lib", "lib/jotal__ss_100C_1v60.lib"]
+BENCHES = "doc/datasheets/benches.csv"
+SLEW_INDEX = 1                # second input slew of the grid, 0.05 ns
+
+# The page scales ns to ps, pF to fF, pJ to fJ and keeps nW, so a Liberty in
+# other units is refused rather than shown a thousand times off. Internal power
+# is in pJ because the units are 1 V and 1 pF.
+UNITS = ['time_unit : "1ns"', 'voltage_unit : "1V"', 'leakage_power_unit : "1nW"',
+         'capacitive_load_unit (1.0, "pf")']
+TIMING = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+PHYSICAL = {"WELLTAP": "none, well tap", "SPACER": "none, fill"}
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def _read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{shown(path)}: cannot read the {what} ({error.strerror})") from None
+
+
+def _attribute(text, name, where):
+    match = re.search(rf"\b{name} : \"?([^\";]+)\"?;", text)
+    if not match:
+        raise DatasheetError(f"{where}: no {name}")
+    return match[1]
+
+
+def _numbers(text):
+    return [float(item) for item in text.split(",")]
+
+
+def _table(body, head, where):
+    """Index and values of a Liberty table."""
+    table = _block(body, head, where)
+    try:
+        slews = _numbers(re.search(r'index_1 \("([^"]*)"\)', table)[1])
+        loads = _numbers(re.search(r'index_2 \("([^"]*)"\)', table)[1])
+        values = [_numbers(row) for row in re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\);", table, re.S)[1])]
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: cannot read {head}") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise DatasheetError(f"{where}: {head} does not match its index")
+    return slews, loads, values
+
+
+def _blocks(body, head, where):
+    """Bodies of every block that opens with head, such as pin ("A") or timing ()."""
+    pattern = re.compile(rf"(?<!\w){head}")
+    return [(match, _block(body[match.start():], match[0], where)) for match in pattern.finditer(body)]
+
+
+def _related(body, where):
+    return _attribute(body, "related_pin", where)
+
+
+def liberty(path, cell):
+    text = _read(path, "Liberty")
+    where = shown(path)
+    missing = [unit for unit in UNITS if unit not in text]
+    if missing:
+        raise DatasheetError(f"{where}: expected {', '.join(missing)}")
+    head = f'cell ("{cell}")'
+    if head not in text:
+        raise DatasheetError(f"{cell} is not in {where}")
+    body = _block(text, head, where)
+    where = f"{where} {cell}"
+    library = re.search(r'library \("\w*?__(\w+?)_', text)
+    if not library:
+        raise DatasheetError(f"{where}: no library name with a corner, such as jotal__tt_025C_1v80")
+    corner = {
+        "name": library[1],
+        "source": shown(path),
+        "first_line": text.splitlines()[0],
+        "voltage": float(_attribute(text, "nom_voltage", shown(path))),
+        "temperature": float(_attribute(text, "nom_temperature", shown(path))),
+        "physical": re.search(r"is_physical_only : true;", body) is not None,
+        "leakage": {},
+        "capacitance": {},
+        "functions": [],
+        "arcs": [],
+    }
+
+    # LEAKAGE PER STATE
+    for _, leakage in _blocks(body, r"leakage_power \(\)", where):
+        corner["leakage"][_attribute(leakage, "when", where)] = float(_attribute(leakage, "value", where))
+
+    # PINS AND ARCS
+    for match, pin in _blocks(body, r'pin \("(\w+)"\)', where):
+        name, pin_where = match[1], f"{where}/{match[1]}"
+        direction = _attribute(pin, "direction", pin_where)
+        if direction == "input":
+            corner["capacitance"][name] = float(_attribute(pin, "capacitance", pin_where))
+        if direction != "output":
+            continue
+        corner["functions"].append(f"{name} = {_attribute(pin, 'function', pin_where)}")
+        energies = {_related(power, pin_where): power for _, power in _blocks(pin, r"internal_power \(\)", pin_where)}
+        for _, timing in _blocks(pin, r"timing \(\)", pin_where):
+            related = _related(timing, pin_where)
+            arc_where = f"{pin_where} from {related}"
+            tables = {kind: _table(timing, kind, arc_where) for kind in TIMING}
+            slews, loads, _ = tables["cell_rise"]
+            points = [0, len(loads) // 2, len(loads) - 1]
+            if related not in energies:
+                raise DatasheetError(f"{arc_where}: no internal_power")
+            energy = {kind: _table(energies[related], f"{kind}_power", arc_where)[2][SLEW_INDEX][points[1]]
+                      for kind in ("rise", "fall")}
+            corner["arcs"].append({
+                "name": f"{related} to {name}",
+                "slew": slews[SLEW_INDEX],
+                "rows": [{"load": loads[point],
+                          **{kind: tables[kind][2][SLEW_INDEX][point] for kind in TIMING}} for point in points],
+                "middle_load": loads[points[1]],
+                "energy": energy,
+            })
+    if not corner["physical"] and not corner["functions"]:
+        raise DatasheetError(f"{where}: no output pin and not physical only")
+    return corner
+
+
+def lef(path, cell):
+    text = _read(path, "LEF")
+    where = shown(path)
+    macro = re.search(rf"MACRO {cell}\b(.*?)END {cell}\b", text, re.S)
+    if not macro:
+        raise DatasheetError(f"{where}: no MACRO {cell}")
+    size = re.search(r"SIZE ([0-9.]+) BY ([0-9.]+) ;", macro[1])
+    kind = re.search(r"CLASS ([\w ]+?) ;", macro[1])
+    if not size or not kind:
+        raise DatasheetError(f"{where}: no SIZE or CLASS")
+    width, height = float(size[1]), float(size[2])
+    return {
+        "source": where,
+        "first_line": text.splitlines()[0],
+        "width": width,
+        "height": height,
+        "area": width * height,
+        "class": kind[1],
+        "uses": dict(re.findall(r"PIN (\w+)\s+DIRECTION \w+ ;\s+USE (\w+) ;", macro[1])),
+    }
+
+
+def fixed(value, digits):
+    text = f"{value:.{digits}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def rows_of(cell, rows):
+    # Spec rows are named after the cell without its library prefix
+    # (inv_8_delay_ratio for jotal_inv_8), so the prefix picks a cell's rows.
+    prefix = cell.removeprefix("jotal_") + "_"
+    return [row for row in rows if row["row"].startswith(prefix)]
+
+
+def shape(corner):
+    return (corner["physical"], corner["functions"], sorted(corner["leakage"]), sorted(corner["capacitance"]),
+            [arc["name"] for arc in corner["arcs"]])
+
+
+def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
+    corners = [liberty(ROOT / path, cell) for path in liberties]
+    macro = lef(ROOT / lef_folder / f"{cell}.lef", cell)
+    first_line, bench_rows = read_record(ROOT / benches)
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    if cell not in SENTENCES:
+        raise DatasheetError(f"{cell}: no sentence in jotal/views/verilog.py")
+
+    reference = corners[0]
+    for corner in corners[1:]:
+        if shape(corner) != shape(reference):
+            raise DatasheetError(f"{corner['source']} and {reference['source']} differ in pins, states or arcs")
+
+    pins = []
+    for name, direction in ports(cdl, cell):
+        if name not in macro["uses"]:
+            raise DatasheetError(f"{macro['source']}: no PIN {name}, which {shown(cdl)} has")
+        pins.append({
+            "name": name,
+            "direction": direction.lower(),
+            "use": macro["uses"][name].lower(),
+            "capacitance": [fixed(corner["capacitance"][name] * 1e3, 2) if name in corner["capacitance"] else ""
+                            for corner in corners],
+        })
+
+    timing, energy = [], []
+    for corner in corners:
+        for arc in corner["arcs"]:
+            for row in arc["rows"]:
+                timing.append({"corner": corner["name"], "arc": arc["name"], "load": f"{round(row['load'] * 1e3, 4):g}",
+                               **{kind: fixed(row[kind] * 1e3, 1) for kind in TIMING}})
+            rise, fall = arc["energy"]["rise"] * 1e3, arc["energy"]["fall"] * 1e3
+            energy.append({"corner": corner["name"], "arc": arc["name"],
+                           "rise": fixed(rise, 1), "fall": fixed(fall, 1), "sum": fixed(rise + fall, 1)})
+    arcs = reference["arcs"]
+
+    if reference["physical"]:
+        function = PHYSICAL.get(macro["class"].split()[-1], "none")
+    else:
+        function = ", ".join(reference["functions"])
+
+    return template("datasheet.md.j2").render(
+        cell=cell, sentence=SENTENCES[cell], function=function, macro=macro,
+        size={"width": f"{macro['width']:.3f}", "height": f"{macro['height']:.3f}", "area": f"{macro['area']:.3f}"},
+        cdl=shown(cdl), pins=pins, corners=corners, inputs=any(corner["capacitance"] for corner in corners),
+        conditions=[{"name": corner["name"], "voltage": f"{corner['voltage']:.2f}",
+                     "temperature": f"{corner['temperature']:g}"} for corner in corners],
+        slew=f"{arcs[0]['slew']:g}" if arcs else "",
+        middle_load=f"{round(arcs[0]['middle_load'] * 1e3, 4):g}" if arcs else "",
+        timing=timing, energy=energy,
+        leakage=[{"when": when, "figures": [f"{corner['leakage'][when]:.3g}" for corner in corners]}
+                 for when in reference["leakage"]],
+        benches=shown(ROOT / benches), benches_line=first_line, bench_rows=rows_of(cell, bench_rows))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a cell's datasheet from Liberty, LEF and the benches record")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    parser.add_argument("--liberty", nargs="+", default=LIBERTIES)
+    parser.add_argument("--lef", default="lef", help="folder of the committed LEF views")
+    parser.add_argument("--benches", default=BENCHES)
+    args = parser.parse_args(argv)
+    return emit("datasheet", args.out, lambda: page(args.cell, args.liberty, args.lef, args.benches))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
