@@ -10,15 +10,17 @@ WELLTAP := jotal_tap
 LOGIC := jotal_inv_8
 LIBS := build/lib/jotal__tt_025C_1v80.lib build/lib/jotal__ss_100C_1v60.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 CHARACTERISER := $(wildcard jotal/characterise/*.py) characterise/settings.toml
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: all setup cells lef extract characterise liberty verilog sweep rules extra-drc extra-drc-sweep \
+.PHONY: all setup cells lef extract characterise liberty verilog datasheets benches-record sweep rules \
+	extra-drc extra-drc-sweep \
 	fault-patches template \
 	test pytest signoff pending lock views clean
 
-all: cells lef extract characterise liberty verilog sweep
+all: cells lef extract characterise liberty verilog datasheets sweep
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -63,6 +65,17 @@ verilog: $(VERILOG)
 build/verilog/%.v: build/lib/jotal__tt_025C_1v80.lib cells/$$*/$$*.cdl jotal/views/verilog.py jotal/templates/cell.v.j2
 	$(PYTHON) -m jotal.views.verilog $* $@ --liberty $<
 
+datasheets: $(DATASHEETS)
+
+# Datasheets read the committed views, so make views remakes them after copying.
+build/datasheets/%.md: lib/jotal__tt_025C_1v80.lib lib/jotal__ss_100C_1v60.lib lef/%.lef cells/$$*/$$*.cdl \
+		doc/datasheets/benches.csv jotal/views/datasheet.py jotal/views/benches.py jotal/templates/datasheet.md.j2
+	$(PYTHON) -m jotal.views.datasheet $* $@
+
+# Run by hand after a signoff run, because the record names the commit and the date.
+benches-record:
+	$(PYTHON) -m jotal.views.benches build/signoff/jotal/spec/values.csv doc/datasheets/benches.csv
+
 # The sweep is remade on every call, because a fault's patch must show in it.
 sweep:
 	$(PYTHON) -m jotal.sweep build/pcells
@@ -96,7 +109,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 
 test:
 	@$(call stage,layouts LEF extraction,$(MAKE) --no-print-directory cells lef extract sweep)
-	@$(call stage,characterisation,$(MAKE) --no-print-directory characterise liberty verilog)
+	@$(call stage,characterisation,$(MAKE) --no-print-directory characterise liberty verilog datasheets)
 	@$(call stage,rule sources own deck template,$(MAKE) --no-print-directory rules extra-drc template)
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 	@$(call stage,signoff cells,signoff run signoff/jotal.toml)
@@ -121,6 +134,8 @@ views: lef liberty verilog
 	cp build/lef/*.lef lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	$(MAKE) --no-print-directory datasheets
+	mkdir -p doc/datasheets && cp build/datasheets/*.md doc/datasheets/
 
 clean:
 	rm -rf build
