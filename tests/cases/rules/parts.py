@@ -43,3 +43,15 @@ def ptap(cell):
     box(cell, "psdm", -685, -125, -125, 535)
     box(cell, "licon1", -500, 120, -330, 290)
     box(cell, "li1", -500, 40, -330, 370)
+
+
+def contacted_nfet(cell, width):
+    """The nfet with both S/D licons at mid-height and its gate contact drawn; returns the S/D licon bottom and the gate licon."""
+    nfet(cell, width)
+    bottom = (width - 170) // 2
+    for left in LICON_X:
+        sd_contact(cell, left, bottom)
+    contact = gate_contact(cell, width)
+    poly_contact(cell, contact)
+    return bottom, contact
+
