@@ -4,7 +4,8 @@ import klayout.db as db
 
 from jotal.layers import layer
 from jotal.pcells.base import JotalPCell
-from jotal.pcells.tap import GRID, at_least, tap_strip
+from jotal.pcells.grid import GRID, at_least, fill
+from jotal.pcells.tap import tap_strip
 from jotal.tech import nm, tech
 
 
@@ -112,9 +113,8 @@ def fet_geometry(device="nfet_01v8", w=0.42, l=0.15, fingers=1, inside_sc=True,
     length = x
 
     # LICON FILL
-    span = count * licon + (count - 1) * t["licon.2"]
-    bottom = (w - span) // 2
-    bottom -= bottom % GRID
+    rows = fill(0, w, licon, t["licon.2"], t["licon.5c"])
+    bottom, span = rows[0], rows[-1] + licon - rows[0]
     for index, strip in enumerate(strips):
         if index in bare:
             continue

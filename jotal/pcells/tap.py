@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from jotal.pcells.base import JotalPCell
+from jotal.pcells.grid import GRID, at_least, fill
 from jotal.tech import nm, tech
 
-GRID = 5                      # manufacturing grid, nm
 
 
 class TapError(ValueError):
@@ -17,24 +17,15 @@ def _grid(value, where):
     return value
 
 
-def _fill(low, high, enclosure, t):
-    """Left edges of the licons that fit between low and high, centred."""
-    licon, pitch = t["licon.1"], t["licon.1"] + t["licon.2"]
-    room = high - low - 2 * enclosure - licon
-    if room < 0:
-        return []
-    count = room // pitch + 1
-    span = count * licon + (count - 1) * t["licon.2"]
-    start = low + (high - low - span) // 2
-    start -= start % GRID
-    return [start + k * pitch for k in range(count)]
+def _licons(low, high, enclosure, t):
+    return fill(low, high, t["licon.1"], t["licon.2"], enclosure)
 
 
 def tap_strip(left, bottom, length, height, t=None):
     """A horizontal tap strip with one row of licons and li1 over them, lengths in nm."""
     t = t or tech()
     licon = t["licon.1"]
-    xs = _fill(left, left + length, t["licon.7"], t)
+    xs = _licons(left, left + length, t["licon.7"], t)
     if not xs or height < licon:
         raise TapError(f"a tap {length / 1000} by {height / 1000} um holds no licon")
     middle = bottom + (height - licon) // 2
@@ -42,15 +33,6 @@ def tap_strip(left, bottom, length, height, t=None):
     licons = [db.Box(x, middle, x + licon, middle + licon) for x in xs]
     li1 = db.Box(xs[0] - t["li.5"], middle, xs[-1] + licon + t["li.5"], middle + licon)
     return {"tap": [db.Box(left, bottom, left + length, bottom + height)], "licon1": licons, "li1": [li1]}
-
-
-def at_least(box, size):
-    grow_x = max(0, size - box.width())
-    grow_y = max(0, size - box.height())
-    grow_x += grow_x % (2 * GRID)
-    grow_y += grow_y % (2 * GRID)
-    return db.Box(box.left - grow_x // 2, box.bottom - grow_y // 2,
-                  box.right + grow_x // 2, box.top + grow_y // 2)
 
 
 def _implant_and_well(kind, box, t):
@@ -77,9 +59,9 @@ def tap_geometry(kind="ptap", width=0.41, height=0.25, t=None):
         raise TapError(f"a tap of {width * height / 1e6:.4f} um2 is under the {t['nsd.10b'] / 1e6} um2 of nsd.10b")
     along, across = t["licon.7"], 0
     if width >= height:
-        xs, ys = _fill(0, width, along, t), _fill(0, height, across, t)
+        xs, ys = _licons(0, width, along, t), _licons(0, height, across, t)
     else:
-        xs, ys = _fill(0, width, across, t), _fill(0, height, along, t)
+        xs, ys = _licons(0, width, across, t), _licons(0, height, along, t)
     if not xs or not ys:
         raise TapError(f"a tap {width / 1000} by {height / 1000} um holds no licon")
     licon = t["licon.1"]
@@ -118,11 +100,11 @@ def guard_ring_geometry(kind="ptap", inner_width=2.0, inner_height=2.0, ring=0.2
     licons = []
     ends = max(t["licon.7"], offset + t["li.5"])
     for y in (outer.bottom + offset, outer.top - offset - licon):
-        licons += [db.Box(x, y, x + licon, y + licon) for x in _fill(outer.left, outer.right, ends, t)]
+        licons += [db.Box(x, y, x + licon, y + licon) for x in _licons(outer.left, outer.right, ends, t)]
     low = outer.bottom + offset + licon + t["licon.2"]
     high = outer.top - offset - licon - t["licon.2"]
     for x in (outer.left + offset, outer.right - offset - licon):
-        licons += [db.Box(x, y, x + licon, y + licon) for y in _fill(low, high, 0, t)]
+        licons += [db.Box(x, y, x + licon, y + licon) for y in _licons(low, high, 0, t)]
 
     li1_outer = outer.enlarged(-offset, -offset)
     li1 = db.Region(li1_outer) - db.Region(li1_outer.enlarged(-licon, -licon))

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from jotal.layers import layer
 from jotal.pcells.base import JotalPCell
-from jotal.pcells.tap import GRID
+from jotal.pcells.grid import GRID, fill
 from jotal.tech import TableError, nm, tech
 
 
@@ -49,17 +49,6 @@ def _rule(name, t):
     return t[name] if name else 0
 
 
-def _fill(low, high, size, space, enclosure):
-    """Lower edges of the cuts that fit between low and high, centred."""
-    room = high - low - 2 * enclosure - size
-    if room < 0:
-        return []
-    count = room // (size + space) + 1
-    slack = (room - (count - 1) * (size + space)) // 2
-    start = low + enclosure + slack - slack % GRID
-    return [start + k * (size + space) for k in range(count)]
-
-
 def via_stack_geometry(bottom="li1", top="met2", width=0.32, height=0.26, t=None):
     """Boxes of a via stack, lengths in um, centred at the origin.
 
@@ -90,8 +79,8 @@ def via_stack_geometry(bottom="li1", top="met2", width=0.32, height=0.26, t=None
         across = max(_rule(ENCLOSURES[(name, cut)][0], t) for name in (below, above))
         along = max(_rule(ENCLOSURES[(name, cut)][1], t) for name in (below, above))
         x_enclosure, y_enclosure = (along, across) if width >= height else (across, along)
-        xs = _fill(outline.left, outline.right, size, space, x_enclosure)
-        ys = _fill(outline.bottom, outline.top, size, space, y_enclosure)
+        xs = fill(outline.left, outline.right, size, space, x_enclosure)
+        ys = fill(outline.bottom, outline.top, size, space, y_enclosure)
         if not xs or not ys:
             need = (size + 2 * x_enclosure, size + 2 * y_enclosure)
             raise ViaStackError(f"{width / 1000} by {height / 1000} um holds no {cut} between {below} "
