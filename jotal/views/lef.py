@@ -8,7 +8,7 @@ from jotal.tech import tech
 from jotal.views import emit, template
 from jotal.views.cdl import SUPPLIES, ports
 
-ROUTING = ("li1", "met1")
+ROUTING = ("li1", "met1", "met2")
 LABELS = {"li1.label": "li1", "met1.label": "met1", "nwell.label": "nwell", "pwell.label": "pwell"}
 
 
