@@ -121,6 +121,16 @@ class Builder:
     def poly(self, net, left, bottom, right, top):
         self.box("poly", left, bottom, right, top, net)
 
+    def clip_nwell(self):
+        """Cut the PCells' nwell at the template's edge; the frame's own nwell covers the rest."""
+        self.frame.cell.flatten(-1, True)
+        index = layer(self.frame.layout, "nwell")
+        shapes = self.frame.cell.shapes(index)
+        keep = db.Box(-10000, self.t["nwell_edge"], self.frame.width + 10000, self.frame.height + 10000)
+        region = db.Region(shapes) & db.Region(keep)
+        shapes.clear()
+        shapes.insert(region.merged())
+
     def merge_npc(self):
         """Replace npc boxes closer than npc.2 by the box round both, as the rule asks."""
         index = layer(self.frame.layout, "npc")
@@ -377,4 +387,5 @@ if __name__ == "__main__":
     if problems:
         sys.exit(f"{NAME}: " + "\n".join(problems))
     builder.merge_npc()
+    builder.clip_nwell()
     builder.frame.write(out)
