@@ -1,5 +1,6 @@
 # LIMITS
 # From the SKY130 Process Design Rules, licon section, in um.
+LICON_9_SPACE = 0.110  # licon.9
 LICON_12_MAX = 5.700  # licon.12
 LICON_15_ENCLOSURE = 0.100  # licon.15
 
@@ -21,6 +22,7 @@ poly = polygons(66, 20)
 licon = polygons(66, 44)
 areaid_ce = polygons(81, 2)
 npc = polygons(95, 20)
+psdm = polygons(94, 20)
 
 gate = diff & poly
 source_drain = diff - poly
@@ -44,3 +46,11 @@ short = npc.enclosing(poly_licon, LICON_15_ENCLOSURE, euclidian).polygons(1.dbu)
 poly_licon.interacting(short)
   .or(poly_licon.not_inside(npc))
   .output("licon.15", "licon.15 : npc enclosure of poly licon under #{LICON_15_ENCLOSURE} um")
+
+# LICON.9
+# A cell's psdm may cover a poly licon that no diff is near, where the engines' p diff
+# spacing cannot see it.
+contact_on_poly = licon.and(poly)
+contact_on_poly.and(psdm)
+  .or(contact_on_poly.separation(psdm, LICON_9_SPACE, euclidian).polygons(1.dbu))
+  .output("licon.9", "licon.9 : poly licon to psdm under #{LICON_9_SPACE} um")

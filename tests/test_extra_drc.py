@@ -30,7 +30,7 @@ def write(name, past, folder):
 
 # RULE CASES
 
-@pytest.mark.parametrize("name", ["licon_12", "licon_15", "licon_16"])
+@pytest.mark.parametrize("name", ["licon_9", "licon_12", "licon_15", "licon_16"])
 def test_inside_passes_and_past_is_flagged(name, tmp_path):
     inside = write(name, False, tmp_path)
     past = write(name, True, tmp_path)
@@ -87,4 +87,5 @@ def test_limits_block():
         match = LIMIT.match(line)
         if match:
             limits[match.group(3)] = (match.group(1), float(match.group(2)))
-    assert limits == {"licon.12": ("LICON_12_MAX", 5.700), "licon.15": ("LICON_15_ENCLOSURE", 0.100)}
+    assert limits == {"licon.9": ("LICON_9_SPACE", 0.110), "licon.12": ("LICON_12_MAX", 5.700),
+                      "licon.15": ("LICON_15_ENCLOSURE", 0.100)}

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 DECK = Path(__file__).resolve().parents[2] / "tech" / "jotal_extra.drc"
-RULES = ("licon.12", "licon.15", "licon.16")
+RULES = ("licon.9", "licon.12", "licon.15", "licon.16")
 TIMEOUT = 600                 # s, one klayout run
 SHAPES = ("polygon:", "box:", "edge:", "edge-pair:")
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?", re.IGNORECASE)

@@ -27,6 +27,9 @@ The table was read from `tech/jotal.toml` and from the faults check of `signoff 
 | licon.16 | rule | taps only | | licon.16 | PCell patch, first source strip without licon | lvs sweep_nfet, and our deck, licon.16 |
 | licon.17 | rule | | licon.5 | | structure, licon over poly and diff | drc sweep_nfet/licon.5 (KLayout) |
 | licon.12 | 5.700 | | | licon.12 | structure, bare strip of 5.705 um | our deck, licon.12 |
+| licon.9 | 0.110 | p diff at 0.235 only | | licon.9 | none | |
+
+Neither engine holds a poly licon 0.110 um from psdm itself. Magic checks it only against a p diff (licon.9 plus psdm.5a), and a cell's template psdm covers the whole upper half, where a contact with no p diff near would pass both. Our deck checks it, and `tests/cases/rules/licon_9.py` draws a contact 0.105 and 0.110 um from psdm for its pytest cases. No fault moves licon.9, so the table above names no run for it.
 
 Magic ignores drawn NPC and writes its own (grown 0.100 um round poly contacts, less diff contacts grown 0.090 um), so our drawn NPC is checked by the kit's KLayout deck and by our deck alone. The moved licon.1 and licon.14 values also break li1 width and spacing, because the li1 over the licons moves with them.
 
