@@ -1,13 +1,15 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := jotal_inv_8 jotal_tap
+CELLS := jotal_inv_8 jotal_tap jotal_dfftspc_4
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jotal_site.lef
 SOURCES := $(wildcard jotal/*.py jotal/pcells/*.py) tech/jotal.toml
 
 WELLTAP := jotal_tap
 LOGIC := jotal_inv_8
+SEQUENTIAL := jotal_dfftspc_4
+CHARACTERISED := $(LOGIC) $(SEQUENTIAL)
 LIBS := build/lib/jotal__tt_025C_1v80.lib build/lib/jotal__ss_100C_1v60.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
@@ -47,18 +49,21 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl jotal/views/lef.py jotal/temp
 build/lef/jotal_site.lef: tech/jotal.toml jotal/views/lef.py jotal/templates/site.lef.j2
 	$(PYTHON) -m jotal.views.lef $@ --site
 
-extract: $(LOGIC:%=build/extracted/%.spice)
+extract: $(CHARACTERISED:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/jotal.toml $*
 
 # CHARACTERISATION
-# The two corners run side by side, each in its own ngspice process.
+# The two corners run side by side. Within a corner every part of a cell has an ngspice process of its own:
+# a combinational cell is one part, and a flop three (grid, constraint searches, midpoints).
+CHARACTERISE_JOBS ?= 4
+
 characterise:
 	@$(MAKE) --no-print-directory -j2 build/characterise/tt/results.json build/characterise/ss/results.json
 
-build/characterise/%/results.json: $(LOGIC:%=build/extracted/%.spice) $(CHARACTERISER)
-	$(PYTHON) -m jotal.characterise $* $(LOGIC)
+build/characterise/%/results.json: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISER)
+	$(PYTHON) -m jotal.characterise $* $(CHARACTERISED) --jobs $(CHARACTERISE_JOBS)
 
 liberty: $(LIBS)
 
@@ -72,13 +77,14 @@ build/lib/jotal__ss_100C_1v60.lib: build/characterise/ss/results.json lef jotal/
 # OpenSTA reads each corner's Liberty at the midpoints that the characteriser simulated.
 interpolation: build/lib/jotal__tt_025C_1v80.lib build/lib/jotal__ss_100C_1v60.lib
 	$(PYTHON) -m jotal.checks.interpolation build/characterise/tt/results.json build/lib/jotal__tt_025C_1v80.lib \
-		--cells $(LOGIC) --out build/interpolation/tt
+		--cells $(CHARACTERISED) --out build/interpolation/tt
 	$(PYTHON) -m jotal.checks.interpolation build/characterise/ss/results.json build/lib/jotal__ss_100C_1v60.lib \
-		--cells $(LOGIC) --out build/interpolation/ss
+		--cells $(CHARACTERISED) --out build/interpolation/ss
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: build/lib/jotal__tt_025C_1v80.lib cells/$$*/$$*.cdl jotal/views/verilog.py jotal/templates/cell.v.j2
+build/verilog/%.v: build/lib/jotal__tt_025C_1v80.lib cells/$$*/$$*.cdl characterise/settings.toml \
+		jotal/views/verilog.py jotal/templates/cell.v.j2
 	$(PYTHON) -m jotal.views.verilog $* $@ --liberty $<
 
 datasheets: $(DATASHEETS)

@@ -212,3 +212,8 @@ These cases turned up in the first signoff runs of the PCells. They change detai
      - medium
      - The step limit is 0.99 ps, so a run of full-length steps no longer lands on an edge placed on a whole picosecond.
      - Built. Every grid point and midpoint of both corners runs in ``make characterise``.
+   * - B8
+     - The template's psdm covers the whole upper half of a logic cell, and a poly licon must stay 0.110 um from psdm (licon.9), so no gate can be contacted above 2.61 um. With two pFET rows, a gate of the row next to VPWR has no place for its contact, and no engine reports a contact drawn there anyway (the table notes that neither checks licon.9 against psdm).
+     - high
+     - In jotal_dfftspc_4 every gate of the upper pFET row joins a gate of the same net in the lower pFET row, which joins one in row B, and the contacts lie between rows B and C or between rows A and B. The rows are placed so that no two neighbouring columns both need a contact between rows B and C.
+     - Built. ``signoff run signoff/jotal.toml``, drc and lvs of jotal_dfftspc_4.

@@ -282,3 +282,26 @@ def test_opensta_interpolates_as_a_hand_calculation(tmp_path):
     tcl.write_text(interpolation.script(LIBERTY, verilog, "A", "Y", [slew], [load]))
     sta = parse(interpolation.run_sta(tcl, tmp_path), [slew], [load])[(0, 0)]["cell_rise"]
     assert sta == pytest.approx(hand, rel=1e-3)
+
+
+# FLOP ARC
+# A two by two rising_edge table in tests/cases, read by OpenSTA itself, so that the report of a clock-to-Q arc
+# ("CLK ^ -> Q ^") is parsed as the check meets it. The midpoint values are the tables' bilinear reading.
+
+FLOP_MIDPOINT = {"cell_rise": 0.23, "rise_transition": 0.04, "cell_fall": 0.206667, "fall_transition": 0.026667}
+
+
+@pytest.mark.parametrize("scale, failures", [(1.0, 0), (1.08, 4)])
+def test_flop_arc_through_opensta(tmp_path, scale, failures):
+    simulated = {"index_1": [0.02], "index_2": [0.002],
+                 "tables": {name: [[value * scale]] for name, value in FLOP_MIDPOINT.items()}}
+    data = {"corner": {"name": "tt"},
+            "settings": {"interpolation": {"tolerance_pct": 5.0, "tolerance_ps": 2.0}},
+            "cells": {"case_flop": {"midpoints": [{"related": "CLK", "pin": "Q", **simulated}]}}}
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(data))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    lines, found = interpolation.check(path, CASES / "flop.lib", ["case_flop"], pending, tmp_path / "out")
+    assert found == failures
+    assert len(lines) == 4 and all(" case_flop CLK->Q " in line for line in lines)

@@ -1,13 +1,16 @@
 import argparse
 import json
-import os
+import multiprocessing
 import sys
 import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
-from jotal.characterise import combinational
-from jotal.characterise.ngspice import Session, SimulationError
+from jotal.characterise import combinational, sequential
+from jotal.characterise.cell import PARTS, characterise_part
+from jotal.characterise.ngspice import SimulationError
 from jotal.characterise.waveform import MeasureError
 from jotal.checks import interpolation
 from jotal.views.cdl import CdlError, ports
@@ -33,20 +36,11 @@ def corner_of(name):
     raise combinational.CharacteriseError(f"{LIMITS}: no corner {name}")
 
 
-def circuit(corner, cells, specs, netlists):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    lines = [f"* jotal characterisation, corner {corner['name']}",
-             f".lib {pdk}/libs.tech/combined/sky130.lib.spice {corner['process']}"]
-    parameters = {"vdd": corner["vdd"], "ramp": 1e-10, "t1": 1e-9, "t2": 2e-9}
-    for cell in cells:
-        lines.append(f".include {netlists[cell]}")
-        parameters.update(combinational.parameters(cell))
-    lines.append(".param " + " ".join(f"{name}={value:.6e}" for name, value in parameters.items()))
-    lines.append(f".temp {corner['temp']}")
-    for cell in cells:
-        lines += combinational.fixture(cell, specs[cell])
-    lines.append(".end")
-    return lines
+def stop(pool):
+    """End the parts still running after one has failed. The executor has no public way to end running work."""
+    for process in list(pool._processes.values()):
+        process.terminate()
+    pool.shutdown(cancel_futures=True)
 
 
 def main(argv=None):
@@ -55,6 +49,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default="build/characterise")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--jobs", type=int, default=1, help="parts characterised side by side, one process each")
     args = parser.parse_args(argv)
 
     try:
@@ -72,40 +67,35 @@ def main(argv=None):
                 raise combinational.CharacteriseError(f"no extracted netlist {netlist}; run make extract")
             netlists[cell] = netlist.resolve()
 
-        folder = Path(args.out) / corner["name"]
+        folder = (Path(args.out) / corner["name"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        os.chdir(folder)
         start = time.time()
-        session = Session()
-        session.command("set num_threads=1")
-        session.circuit(circuit(corner, args.cells, specs, netlists))
-        print(f"characterise {corner['name']}: models and netlists loaded in {time.time() - start:.1f} s", flush=True)
-
-        results = {"corner": corner, "settings": settings, "cells": {}}
-        for cell in args.cells:
-            begin, count = time.time(), session.transients
-            result = combinational.characterise(
-                session, corner, cell, specs[cell], settings, lambda text: print(text, flush=True))
-            print(f"characterise {corner['name']}: {cell} grid took {session.transients - count} transients "
-                  f"in {time.time() - begin:.1f} s", flush=True)
-
-            # Midpoints for the interpolation check, in this session so that no models are loaded again
-            measure = lambda slew, load: combinational.measure(
-                session, corner, cell, specs[cell], settings, slew, load)
-            result["midpoints"] = [{
-                "related": result["input"], "pin": result["output"],
-                **interpolation.simulate(result["index_1"], result["index_2"], measure,
-                                         lambda text: print(f"{cell} {corner['name']}: {text}", flush=True))}]
-            results["cells"][cell] = result
-            print(f"characterise {corner['name']}: {cell} took {session.transients - count} transients "
-                  f"in {time.time() - begin:.1f} s", flush=True)
-        results["transients"] = session.transients
+        results = {"corner": corner, "settings": settings, "cells": {cell: {"parts": {}} for cell in args.cells}}
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max(args.jobs, 1), mp_context=context, max_tasks_per_child=1) as pool:
+            jobs = {pool.submit(characterise_part, corner, cell, specs[cell], netlists[cell], settings, folder,
+                                part): cell for cell in args.cells for part in PARTS[specs[cell]["kind"]]}
+            try:
+                for job in as_completed(jobs):
+                    part = job.result()
+                    result = results["cells"][jobs[job]]
+                    result["parts"].update(part.pop("parts"))
+                    result.update(part)
+            except BrokenProcessPool:
+                stop(pool)
+                raise SimulationError("an ngspice process stopped") from None
+            except Exception:
+                stop(pool)
+                raise
+        for result in results["cells"].values():
+            result["transients"] = sum(part["transients"] for part in result["parts"].values())
+        results["transients"] = sum(result["transients"] for result in results["cells"].values())
         results["seconds"] = time.time() - start
-        Path("results.json").write_text(json.dumps(results, indent=1))
-        print(f"characterise {corner['name']}: {session.transients} transients in {results['seconds']:.1f} s, "
+        (folder / "results.json").write_text(json.dumps(results, indent=1))
+        print(f"characterise {corner['name']}: {results['transients']} transients in {results['seconds']:.1f} s, "
               f"against a budget of {BUDGET} s a corner")
-    except (combinational.CharacteriseError, interpolation.InterpolationError, SimulationError, MeasureError,
-            CdlError) as error:
+    except (combinational.CharacteriseError, sequential.SequentialError, interpolation.InterpolationError,
+            SimulationError, MeasureError, CdlError) as error:
         print(f"characterise {args.corner}: {error}", file=sys.stderr)
         return 1
     return 0

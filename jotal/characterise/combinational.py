@@ -49,8 +49,8 @@ def fixture(cell, spec):
     ]
 
 
-def parameters(cell):
-    return {f"a0_{cell}": 0.0, f"a1_{cell}": 0.0, f"cload_{cell}": 1e-15}
+def parameters(cell, spec=None):
+    return {"ramp": 1e-10, "t1": 1e-9, "t2": 2e-9, f"a0_{cell}": 0.0, f"a1_{cell}": 0.0, f"cload_{cell}": 1e-15}
 
 
 def window(ramp, load_pf):

@@ -20,6 +20,8 @@ UNITS = ['time_unit : "1ns"', 'voltage_unit : "1V"', 'leakage_power_unit : "1nW"
          'capacitive_load_unit (1.0, "pf")']
 TIMING = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 PHYSICAL = {"WELLTAP": "none, well tap", "SPACER": "none, fill"}
+CHECKS = {"setup_rising": ("setup", "D rising", "D falling"), "hold_rising": ("hold", "D rising", "D falling"),
+          "min_pulse_width": ("pulse width", "high", "low")}
 
 
 class DatasheetError(ValueError):
@@ -68,6 +70,30 @@ def _related(body, where):
     return _attribute(body, "related_pin", where)
 
 
+def _row(body, head, where):
+    """Index and values of a one-dimensional Liberty table."""
+    table = _block(body, head, where)
+    try:
+        index = _numbers(re.search(r'index_1 \("([^"]*)"\)', table)[1])
+        values = _numbers(re.search(r'values\s*\("([^"]*)"\);', table)[1])
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: cannot read {head}") from None
+    if len(values) != len(index):
+        raise DatasheetError(f"{where}: {head} does not match its index")
+    return index, values
+
+
+def _constraint(body, head, where):
+    """Entry of a constraint table at the index points nearest SLEW_NS, and that slew."""
+    if "index_2" in _block(body, head, where):
+        index, _, values = _table(body, head, where)
+        point = nearest(index, SLEW_NS)
+        return values[point][point], index[point]
+    index, values = _row(body, head, where)
+    point = nearest(index, SLEW_NS)
+    return values[point], index[point]
+
+
 def liberty(path, cell):
     text = _read(path, "Liberty")
     where = shown(path)
@@ -93,11 +119,19 @@ def liberty(path, cell):
         "capacitance": {},
         "functions": [],
         "arcs": [],
+        "checks": [],
+        "pin_energy": [],
     }
 
     # LEAKAGE PER STATE
     for _, leakage in _blocks(body, r"leakage_power \(\)", where):
         corner["leakage"][_attribute(leakage, "when", where)] = float(_attribute(leakage, "value", where))
+
+    # STORAGE
+    flop = re.search(r'\bff \("(\w+)", ?"\w+"\) \{([^}]*)\}', body)
+    if flop:
+        corner["state"] = {"name": flop[1], "next_state": _attribute(flop[2], "next_state", where),
+                           "clocked_on": _attribute(flop[2], "clocked_on", where)}
 
     # PINS AND ARCS
     for match, pin in _blocks(body, r'pin \("(\w+)"\)', where):
@@ -105,6 +139,23 @@ def liberty(path, cell):
         direction = _attribute(pin, "direction", pin_where)
         if direction == "input":
             corner["capacitance"][name] = float(_attribute(pin, "capacitance", pin_where))
+            for _, timing in _blocks(pin, r"timing \(\)", pin_where):
+                kind = _attribute(timing, "timing_type", pin_where)
+                if kind not in CHECKS:
+                    raise DatasheetError(f"{pin_where}: cannot show a {kind} check")
+                check, rise_name, fall_name = CHECKS[kind]
+                related = _related(timing, pin_where)
+                title = f"{name} {check}" if related == name else f"{check} of {name} to {related}"
+                for side, side_name in (("rise", rise_name), ("fall", fall_name)):
+                    value, slew = _constraint(timing, f"{side}_constraint", pin_where)
+                    corner["checks"].append({"name": f"{title}, {side_name}", "value": value, "slew": slew})
+            for _, power in _blocks(pin, r"internal_power \(\)", pin_where):
+                when = re.search(r'\bwhen : "([^"]+)";', power)
+                index, rise = _row(power, "rise_power", pin_where)
+                _, fall = _row(power, "fall_power", pin_where)
+                point = nearest(index, SLEW_NS)
+                corner["pin_energy"].append({"name": name + (f" when {when[1]}" if when else ""),
+                                             "slew": index[point], "rise": rise[point], "fall": fall[point]})
         if direction != "output":
             continue
         corner["functions"].append(f"{name} = {_attribute(pin, 'function', pin_where)}")
@@ -169,7 +220,8 @@ def rows_of(cell, rows):
 
 def shape(corner):
     return (corner["physical"], corner["functions"], sorted(corner["leakage"]), sorted(corner["capacitance"]),
-            [arc["name"] for arc in corner["arcs"]])
+            [arc["name"] for arc in corner["arcs"]], [check["name"] for check in corner["checks"]],
+            [pin["name"] for pin in corner["pin_energy"]], corner.get("state"))
 
 
 def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
@@ -208,8 +260,20 @@ def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
                            "rise": fixed(rise, 1), "fall": fixed(fall, 1), "sum": fixed(rise + fall, 1)})
     arcs = reference["arcs"]
 
+    checks, pin_energy = [], []
+    for corner in corners:
+        checks += [{"corner": corner["name"], "name": check["name"], "slew": f"{check['slew']:g}",
+                    "value": fixed(check["value"] * 1e3, 1)} for check in corner["checks"]]
+        pin_energy += [{"corner": corner["name"], "name": pin["name"], "slew": f"{pin['slew']:g}",
+                        "rise": fixed(pin["rise"] * 1e3, 1), "fall": fixed(pin["fall"] * 1e3, 1),
+                        "sum": fixed((pin["rise"] + pin["fall"]) * 1e3, 1)} for pin in corner["pin_energy"]]
+
     if reference["physical"]:
         function = PHYSICAL.get(macro["class"].split()[-1], "none")
+    elif reference.get("state"):
+        state = reference["state"]
+        outputs = ", ".join(reference["functions"]).replace(state["name"], state["next_state"])
+        function = f"{outputs} at the rising edge of {state['clocked_on']}"
     else:
         function = ", ".join(reference["functions"])
 
@@ -221,7 +285,7 @@ def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
                      "temperature": f"{corner['temperature']:g}"} for corner in corners],
         slew=f"{arcs[0]['slew']:g}" if arcs else "",
         middle_load=f"{round(arcs[0]['middle_load'] * 1e3, 4):g}" if arcs else "",
-        timing=timing, energy=energy,
+        timing=timing, energy=energy, checks=checks, pin_energy=pin_energy,
         leakage=[{"when": when, "figures": [f"{corner['leakage'][when]:.3g}" for corner in corners]}
                  for when in reference["leakage"]],
         benches=shown(ROOT / benches), benches_line=first_line, bench_rows=rows_of(cell, bench_rows))

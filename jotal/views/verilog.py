@@ -17,6 +17,7 @@ LOAD_PF = 0.004
 SENTENCES = {
     "jotal_inv_8": "Inverter, drive 8.",
     "jotal_tap": "Well tap, no logic.",
+    "jotal_dfftspc_4": "Rising-edge D flip-flop, true single-phase clock, drive 4.",
 }
 
 
@@ -43,53 +44,99 @@ def nearest(values, target):
     return min(range(len(values)), key=lambda i: abs(math.log(values[i] / target)))
 
 
-def _value(table, where):
+def _index(table, name, where):
+    match = re.search(rf'{name} \("([^"]*)"\)', table)
+    if not match:
+        raise VerilogError(f"{where}: no {name}")
+    try:
+        return [float(item) for item in match[1].split(",")]
+    except ValueError:
+        raise VerilogError(f"{where}: cannot read {name}") from None
+
+
+def _value(table, where, first=SLEW_NS, second=LOAD_PF):
+    """Entry of a Liberty table nearest first on index_1 and second on index_2."""
     match = re.search(r"values\s*\((.*?)\);", table, re.S)
     if not match:
         raise VerilogError(f"{where}: no values")
     rows = re.findall(r'"([^"]*)"', match[1])
     try:
-        slews = [float(item) for item in re.search(r'index_1 \("([^"]*)"\)', table)[1].split(",")]
-        loads = [float(item) for item in re.search(r'index_2 \("([^"]*)"\)', table)[1].split(",")]
-        return float(rows[nearest(slews, SLEW_NS)].split(",")[nearest(loads, LOAD_PF)])
-    except (TypeError, IndexError, ValueError):
-        raise VerilogError(f"{where}: no value near {SLEW_NS} ns and {LOAD_PF} pF") from None
+        row = rows[nearest(_index(table, "index_1", where), first)].split(",")
+        column = nearest(_index(table, "index_2", where), second) if "index_2" in table else 0
+        return float(row[column])
+    except (IndexError, ValueError):
+        raise VerilogError(f"{where}: no value near {first} and {second}") from None
+
+
+def _pins(liberty, cell):
+    text = Path(liberty).read_text()
+    body = _block(text, f'cell ("{cell}")', liberty)
+    for pin in re.finditer(r'pin \("(\w+)"\)', body):
+        yield pin[1], _block(body[pin.start():], pin[0], f"{liberty} {cell}")
+
+
+def _timings(pin_body, where):
+    for timing in re.finditer(r"timing \(\)", pin_body):
+        yield _block(pin_body[timing.start():], timing[0], where)
 
 
 def arcs(liberty, cell):
-    """Combinational arcs of a cell in our own Liberty: related pin, output, rise and fall delay in ns."""
-    text = Path(liberty).read_text()
-    body = _block(text, f'cell ("{cell}")', liberty)
+    """Delay arcs of a cell in our own Liberty: related pin, output, rise and fall delay in ns."""
     found = []
-    for pin in re.finditer(r'pin \("(\w+)"\)', body):
-        pin_body = _block(body[pin.start():], pin[0], f"{liberty} {cell}")
+    for name, pin_body in _pins(liberty, cell):
         if '"output"' not in pin_body:
             continue
-        for timing in re.finditer(r"timing \(\)", pin_body):
-            timing_body = _block(pin_body[timing.start():], timing[0], f"{liberty} {cell}/{pin[1]}")
+        where = f"{liberty} {cell}/{name}"
+        for timing_body in _timings(pin_body, where):
             related = re.search(r'related_pin : "(\w+)"', timing_body)
             if not related:
-                raise VerilogError(f"{liberty} {cell}/{pin[1]}: timing without related_pin")
-            where = f"{liberty} {cell}/{pin[1]}"
+                raise VerilogError(f"{where}: timing without related_pin")
+            edge = re.search(r'timing_type : "(\w+)"', timing_body)
             found.append({
-                "related": related[1], "output": pin[1],
+                "related": related[1], "output": name,
+                "edge": {"rising_edge": "posedge", "falling_edge": "negedge"}.get(edge[1] if edge else ""),
                 "rise": _value(_block(timing_body, "cell_rise", where), where),
                 "fall": _value(_block(timing_body, "cell_fall", where), where),
             })
     return found
 
 
-def functions_of(cell, settings=ROOT / "characterise" / "settings.toml"):
-    """Output assignments in Verilog from the Liberty-style function of the characterisation settings."""
+def checks(liberty, cell):
+    """Setup and hold of each constrained pin, the larger of its rise and fall entries nearest SLEW_NS for both
+    the clock and the data slew, in ns."""
+    found = {}
+    for name, pin_body in _pins(liberty, cell):
+        where = f"{liberty} {cell}/{name}"
+        for timing_body in _timings(pin_body, where):
+            kind = re.search(r'timing_type : "(setup|hold)_rising"', timing_body)
+            if not kind:
+                continue
+            related = re.search(r'related_pin : "(\w+)"', timing_body)
+            if not related:
+                raise VerilogError(f"{where}: {kind[1]} without related_pin")
+            values = [_value(_block(timing_body, f"{side}_constraint", where), where, SLEW_NS, SLEW_NS)
+                      for side in ("rise", "fall")]
+            found.setdefault((related[1], name), {})[kind[1]] = max(values)
+    for (clock, data), pair in found.items():
+        if set(pair) != {"setup", "hold"}:
+            raise VerilogError(f"{liberty} {cell}/{data}: a setup needs a hold from {clock}, and the other way round")
+    return [{"clock": clock, "data": data, **pair} for (clock, data), pair in found.items()]
+
+
+def spec_of(cell, settings=ROOT / "characterise" / "settings.toml"):
     with open(settings, "rb") as handle:
-        spec = tomllib.load(handle).get("cells", {}).get(cell)
-    if not spec:
+        return tomllib.load(handle).get("cells", {}).get(cell, {})
+
+
+def functions_of(spec):
+    """Output assignments in Verilog from the Liberty-style function of the characterisation settings."""
+    if "function" not in spec:
         return {}
     expression = spec["function"].replace("!", "~").replace("*", " & ").replace("+", " | ")
     return {spec["output"]: expression}
 
 
-def model(cell, cdl, functions, liberty):
+def model(cell, cdl, spec, liberty):
     cell_ports = ports(cdl, cell)
     declarations = []
     for port, direction in cell_ports:
@@ -97,11 +144,16 @@ def model(cell, cdl, functions, liberty):
             declarations.append((port, "inout"))
         else:
             declarations.append((port, direction.lower()))
-    found = arcs(liberty, cell) if functions else []
+    flop = spec.get("kind") == "flop"
+    characterised = bool(spec)
+    found = arcs(liberty, cell) if characterised else []
+    if flop and not all(arc["edge"] == "posedge" for arc in found):
+        raise VerilogError(f"{liberty} {cell}: a rising-edge flop needs rising_edge arcs")
     return template("cell.v.j2").render(
-        name=cell, source=liberty if functions else Path(cdl).resolve().relative_to(ROOT), sentence=SENTENCES[cell],
-        ports=[port for port, _ in cell_ports], declarations=declarations,
-        assignments=list(functions.items()), arcs=found)
+        name=cell, source=liberty if characterised else Path(cdl).resolve().relative_to(ROOT),
+        sentence=SENTENCES[cell], ports=[port for port, _ in cell_ports], declarations=declarations,
+        assignments=list(functions_of(spec).items()), flop=spec if flop else None, arcs=found,
+        checks=checks(liberty, cell) if flop else [])
 
 
 def main(argv=None):
@@ -111,7 +163,7 @@ def main(argv=None):
     parser.add_argument("--liberty", default="lib/jotal__tt_025C_1v80.lib")
     args = parser.parse_args(argv)
     cdl = ROOT / "cells" / args.cell / f"{args.cell}.cdl"
-    return emit("verilog", args.out, lambda: model(args.cell, cdl, functions_of(args.cell), args.liberty))
+    return emit("verilog", args.out, lambda: model(args.cell, cdl, spec_of(args.cell), args.liberty))
 
 
 if __name__ == "__main__":

@@ -57,3 +57,100 @@ With 10 by 12 points a corner of jotal_inv_8 takes 120 grid transients and 99
 midpoint transients. In the same run, with both corners side by side on 8 cores,
 tt took 130 s and ss 134 s, model loading included, against a budget of 900 s a
 corner.
+
+## Flip-flops
+
+A rising-edge flip-flop (jotal_dfftspc_4) gets its CLK to Q tables on the same slew and load grid
+as the combinational cells, with midpoints for the interpolation check, and its constraints on a
+3 by 3 grid of clock and data slew (0.01, 0.5 and 1.5 ns) with 4 fF on Q.
+
+Every transient starts from the operating point with CLK low, D at its old level and Q set by `.ic`.
+For our TSPC cell that fixes every stored node, because while CLK is low the p-latch drives x, the
+precharge drives y and qb follows Q through its keeper. The measured rising edge is followed by a
+falling edge and a second rising edge. Q must reach the new value and stay within 10% of its rail up
+to the second rising edge, or the point fails whatever its clock-to-Q. The clock stays high for at least 2 ns
+after the measured edge. A hold that returns D early can leave the precharged node half discharged,
+and its weak keeper then settles it, either way, long after Q has first moved. A first run held the
+clock high for the ramp and 0.5 ns only, and gave a hold (ss, 0.5 ns clock slew, D rising) of 357.1
+ps that signoff's arcs check, whose clock stays high for 2 ns, found still failing at 375 ps.
+
+| Figure | How it is found |
+|---|---|
+| clock-to-Q and transition | one transient a grid point: Q rises at the first rising edge and falls at the second, and D moves inside the low phase between them |
+| reference clock-to-Q | D settled 1.5 data ramps plus 0.3 ns before the edge, one run for each slew pair and D edge |
+| setup | secant search (`search.constraint`) for the offset at which clock-to-Q is 10% over the reference, to 1 ps |
+| hold | the same search on the time at which D returns after the edge. One more run then holds D at the old Q before the edge and moves it at that hold (S1). If Q keeps its value the hold stands, otherwise a pass/fail search above it gives the larger hold |
+| min_pulse_width | 1.25 (`pulse_guard`) times the shortest high phase after the capturing edge, and the shortest low phase before it, that captures both values |
+| Q edge energy | charge from VPWR over the clock's high phase, less leakage and, for a rising Q, the load's C V² |
+| CLK and D energy | a clock pulse with D and Q at rest, for each level of D, and a D pulse with CLK low, at the three constraint slews |
+| capacitance | charge over swing of CLK and D at 0.01 ns |
+| leakage | the operating point of each of the eight states of CLK, D and Q |
+
+The clock's energy carries a `when` for each level of D, because while D is 0 the precharged node
+discharges on every rising edge (136 fJ a cycle at tt and 0.01 ns, against 49 fJ with D at 1).
+
+Leakage is read from operating points, because a weakly held stack node settles for tens of ns after
+an edge and a transient's supply current carries errors as large as the leakage. Q and the inner nets
+of `state_nodes` are given as nodesets at the level that clocking would leave, and are checked after
+the operating point. A state that draws more than 20 times the least one is refused, since an inner
+node between the rails can leave every pin on its rail.
+
+Searches are warm-started from the neighbouring grid point (R10):
+- the grid is walked a clock slew at a time, in alternating direction;
+- a point starts from the point one clock slew back, moved by as much as the last finished point of its row moved;
+- along the first row, a point starts from a straight line in data ramp through the two nearest points;
+- a pulse-width search starts from the previous clock slew's result plus half the difference of the clock ramps;
+- the hold with D steady and the second value of a pulse width are searched only where they fail at the figure already found.
+
+The long-idle state of the operating point is deliberate. Clock-to-Q near the setup boundary depends a
+little on the time since the last edge: on an earlier schematic at tt (0.01 ns clock, 1.5 ns data, D
+falling 266 ps before the edge), a plain deck gave 182.5 ps 4 ns after a falling clock edge and 183.1 ps
+after 20 ns, and the characteriser 185.6 ps. The idle state gives the larger setup here, and it is the
+state that the slowest stated clock (10 kHz) leaves.
+
+### Search step
+
+The searches run with a step limit of 5 ps (`max_step_ps`) instead of the tables' 0.99 ps.
+`python3 -m jotal.characterise.stepcheck build/characterise/CORNER/results.json jotal_dfftspc_4`
+searches every constraint of a corner again to 0.1 ps, once with each step limit, and fails when any
+of them moves by the search tolerance (1 ps) or more.
+
+On the results given below under Counts and time, none of the 42 constraints of a corner moved by more than
+0.35 ps at tt or 0.50 ps at ss (a low pulse width at 0.01 ns). The check took 665 and 607 transients,
+about 19 and 17 minutes, so it is run by hand after a change to the searches or the cell, not in `make`.
+
+### Counts and time
+
+Each corner runs four ngspice processes: jotal_inv_8 whole, and the flop's grid, constraint searches
+and midpoints apart. `make characterise` starts both corners side by side with four processes each
+(`CHARACTERISE_JOBS`). In a single process the flop alone would take 14 minutes at tt and 16 at ss,
+the sum of its parts below, which is why the parts are split.
+
+The figures below are from `python3 -m jotal.characterise CORNER jotal_dfftspc_4 --jobs 2`, one corner
+at a time, on the netlist that Magic extracted just after commit a0de439 (the first layout of
+jotal_dfftspc_4 clean in DRC and LVS). Each part ran on a core of its own.
+
+| Part | tt transients | tt time (s) | ss transients | ss time (s) |
+|---|---|---|---|---|
+| grid (leakage, input pins, 120 grid points) | 129 | 278 | 129 | 323 |
+| constraint searches | 430 | 355 | 469 | 453 |
+| midpoints | 99 | 205 | 99 | 204 |
+
+The constraint searches took 18 reference runs at both corners, and 124 and 156 runs for setup, 207
+and 206 for hold and 81 and 89 for the pulse widths at tt and ss. That is well inside the 700
+transients and 12 minutes a corner of R10. The hold with D steady was searched at 7 of the 18 hold
+points at tt and at 4 at ss. Every other one passed at the hold found with D changing.
+
+For the whole characterisation stage, both corners ran side by side under `taskset -c 0-2` with
+`python3 -m jotal.characterise CORNER jotal_inv_8 jotal_dfftspc_4 --jobs 4`, followed by the Makefile's
+Liberty, interpolation, Verilog and datasheet commands. On those three cores the stage took 870 s, of
+which 864 s were the characterisation. Eight cores can only shorten it, and not below its longest part,
+the constraint searches at ss (453 s). The results of this run are the same, figure for figure, as those
+of the run in the table.
+
+### Output load
+
+The kit's sky130_fd_sc_hd__dfxtp_4 states a max_capacitance of 0.547 pF at tt and 0.345 pF at ss,
+each about where its Q rise transition reaches its max_transition of 1.5 ns. We keep one load grid for
+both corners, so max_capacitance is 0.4 pF. At that load our Q rise transition is 1.01 ns at tt and
+1.30 ns at ss. A first run at 0.5 pF gave 1.59 ns at ss on an earlier schematic.

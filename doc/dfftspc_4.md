@@ -1,0 +1,134 @@
+# jotal_dfftspc_4
+
+jotal_dfftspc_4 is a true single-phase clock flip-flop with a drive-4 output. Q takes D at the rising edge of CLK. The schematic is `cells/jotal_dfftspc_4/jotal_dfftspc_4.cdl`, written by hand, and the layout is `cells/jotal_dfftspc_4/layout.py`.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | clock, rising edge |
+| D | input | data |
+| Q | output | D at the last rising edge of CLK, drive 4 |
+| VGND, VNB, VPB, VPWR | supply | rails and bodies |
+
+## Circuit
+
+CLK is buffered by two inverters inside the cell (ckb, then ck), so that the stages see a sharp clock when CLK has the specification's largest slew of 1.5 ns. Three clocked stages follow.
+
+- The p-latch drives x = !D through two series pFETs (D, then ck) and one nFET while ck is low.
+- The precharged stage holds y high while ck is low and pulls it low through x and ck in series while ck is high, so y = !x after the edge.
+- The n-latch drives qb = !y through one pFET and two series nFETs (y, ck) while ck is high.
+- The output inverter drives Q = !qb.
+
+Each of x, y and qb floats in one clock phase, and each has a keeper that holds both of its levels. Every keeper is driven from the node's own inverse, so no keeper races the stage it holds at the clock edge.
+
+| Node | Floats while | Keeper |
+|---|---|---|
+| x | ck high | xb = !x; pull-up through pFETs gated by D and xb; pull-down through nFETs gated by xb and ck |
+| y | ck high | yb = !y; a weak inverter from yb back to y, all four devices 0.42/0.50 um |
+| qb | ck low | a weak inverter from Q |
+
+The pull-up of x passes through a pFET gated by D, so it is off whenever D is high and never fights the p-latch's nFET. The pull-down of x has a clocked foot, so it is off while the p-latch drives x. The pull-down of y fights the precharge only while y rises, and the precharge pFET (0.84/0.18 um) is several times stronger than the keeper's 0.42/0.50 um nFET.
+
+Two earlier keepers failed in the study and were dropped. A weak inverter pair on x without the clocked foot held x at 0.5 V against the two series pFETs of the p-latch, so the cell did not capture a 0. Keepers gated by y (for x) and by qb (for y), with clocked feet, race the stage they hold at the rising edge. With L 0.18 um the pull-down of x, turned on by the still precharged y, discharged x before y had fallen, and the cell again missed a 0.
+
+### Devices
+
+| Device | Type | W (um) | L (um) | Fingers | Function |
+|---|---|---|---|---|---|
+| XCBN, XCBP | n, p | 0.62, 1.6 | 0.15 | 1 each | ckb = !CLK |
+| XCKN, XCKP | n, p | 0.62, 1.6 | 0.15 | 1 each | ck = !ckb |
+| XP1, XP2 | p | 1.0 | 0.15 | 1 each | p-latch, gates D and ck |
+| XN1 | n | 0.42 | 0.18 | 1 | p-latch, gate D |
+| XP3 | p | 0.84 | 0.18 | 1 | precharge of y, gate ck |
+| XN2A, XN2B | n | 0.63 | 0.15 | 1 each | evaluate, gate x |
+| XN3A, XN3B | n | 0.63 | 0.15 | 1 each | evaluate foot, gate ck |
+| XP4 | p | 0.84 | 0.15 | 3 | n-latch pull-up, gate y |
+| XN5, XN4 | n | 0.63 | 0.15 | 1 each | n-latch pull-down, gates y and ck |
+| XON, XOP | n, p | 1.26, 1.68 | 0.15 | 2 each | output |
+| XKXN, XKXP | n, p | 0.42 | 0.18 | 1 each | xb = !x |
+| XKXU1, XKXU2 | p | 0.84, 0.42 | 0.18 | 1 each | keeper pull-up of x, gates D and xb |
+| XKXD1, XKXD2 | n | 0.42 | 0.18 | 1 each | keeper pull-down of x, gates xb and ck |
+| XKYBN, XKYBP | n, p | 0.42 | 0.50 | 1 each | yb = !y |
+| XKYN, XKYP | n, p | 0.42 | 0.50 | 1 each | keeper of y, gate yb |
+| XKQN, XKQP | n, p | 0.42 | 0.18 | 1 each | keeper of qb, gate Q |
+
+XN1 and XP3 share an island with keeper devices, so they take the keepers' 0.18 um length. The evaluate stack is split into two halves to fit row A. All keeper devices are marked keeper in the CDL, so the template check holds them to L 0.18 to 0.50 um.
+
+## Sizing study
+
+`benches/dfftspc_4_sizing.py` runs our cell and the kit's sky130_fd_sc_hd__dfxtp_4 side by side in one ngspice session (libngspice, one thread) at tt, with 0.1 ns slews and 20 fF. It prints clock-to-Q, setup by 10% push-out, hold by the S1 rule (the largest of a capture that changes Q and one with D equal to the old Q, each passing only if Q keeps its value up to the next rising edge), D-to-Q (setup plus clock-to-Q of the worse data edge) and the shift margin.
+
+Figures at tt, 0.1 ns slews and 20 fF, from `python3 benches/dfftspc_4_sizing.py --max-step 5` (schematics) and `python3 benches/dfftspc_4_sizing.py --max-step 5 --netlist build/extracted/jotal_dfftspc_4.spice --kit-netlist build/extracted/sky130_fd_sc_hd__dfxtp_4.spice` (both cells extracted by `signoff extract`), at commit 75c8613:
+
+| Figure (ps) | jotal_dfftspc_4 schematic | dfxtp_4 schematic | jotal_dfftspc_4 extracted | dfxtp_4 extracted |
+|---|---|---|---|---|
+| clock-to-Q, Q rising | 237.8 | 274.8 | 310.7 | 381.0 |
+| clock-to-Q, Q falling | 216.0 | 263.9 | 288.6 | 395.7 |
+| setup, D rising | -31.9 | 44.0 | -44.1 | 68.6 |
+| setup, D falling | 47.0 | 95.0 | 77.5 | 119.3 |
+| hold, D rising | -31.0 | -59.1 | -48.0 | -50.8 |
+| hold, D falling | 121.0 | -33.0 | 147.0 | -39.4 |
+| D-to-Q | 263.0 | 358.9 | 366.1 | 515.0 |
+| shift margin | 95.0 | 296.9 | 141.6 | 420.4 |
+
+The D-to-Q ratio is 0.733 between the schematics and 0.711 between the extracted cells, under the binding bound of 1.0 and just over the stretch bound of 0.7. The worse data edge is D falling in both. The flops bench, which judges the row, comes in a later issue.
+
+The kit's figures are within 1 ps of the schematic trial in the plan (setup 44 and 94 ps, clock-to-Q 275 and 264 ps, D-to-Q 358 ps). The ratio is of schematics. The kit's own D-to-Q grows from 358 to about 525 ps when extracted, so the binding row (at most 1.0) is judged only on the extracted netlists.
+
+### Where the time goes
+
+The study's first sizing followed the plan's trial (clock inverters of 0.42/0.84 and 0.84/1.26 um, an n-latch pull-up of 1.26 um, evaluate and p-latch stacks of 1.0 and 0.84 um). It gave D-to-Q 362.7 ps against the kit's 358.7 ps, a ratio of 1.011. Q falling was the slow path. Its 50% crossings came 48 ps (ckb), 89 ps (ck), 123 ps (y), 228 ps (qb) and 297 ps (Q) after CLK, so 105 ps of it was qb rising through the 1.26 um pull-up into the output stage. Setup of a falling D was 66 ps, because x rises through two series pFETs of 0.84 um.
+
+Trials with `--w` width overrides on that first CDL, run with `--no-kit --max-step 5` (a 5 ps step moved no figure by more than 0.5 ps against 1 ps), showed where the time could be bought back:
+
+| Trial | D-to-Q (ps) | Q falling (ps) | Setup, D falling (ps) | ck after CLK (ps) | y after CLK (ps) |
+|---|---|---|---|---|---|
+| first sizing | 362.9 | 296.9 | 65.9 | 88.8 | 123.4 |
+| n-latch pull-up 2.0 um, p-latch stack 1.26 um | 284.8 | 247.6 | 37.2 | 91.0 | 128.9 |
+| and clock inverters 0.65/1.26 and 1.26/2.0 um | 278.1 | 232.1 | 46.0 | 80.8 | 113.9 |
+| and pull-up 2.52 um, evaluate stack 1.26 um, output 4 x 0.65/0.84 um | 253.9 | 206.0 | 47.9 | 81.5 | 111.5 |
+
+The layout then took fewer, taller fingers (the output stage as two fingers, P4 as three of 0.84 um, one CKN finger) and the race-free keepers. In the committed sizing, Q falling crosses 50% at 41 ps (ckb), 75 ps (ck), 117 ps (y), 170 ps (qb) and 216 ps (Q) after CLK in the schematic, and at 51, 99, 158, 233 and 289 ps in the extracted cell.
+
+### Glitch on Q
+
+On a rising edge that captures 0 after 0, ck turns on the n-latch's foot while y still holds its precharge, so qb dips until y has fallen. The output inverter filters the dip.
+
+| Clock slew | qb dip, capturing 0 after 0 | Q excursion, 0 after 0 | Q excursion, 1 after 1 |
+|---|---|---|---|
+| 0.1 ns, schematic | 14.5% | 0.50% | 0.11% |
+| 1.5 ns, schematic | 14.3% | 0.45% | 0.05% |
+| 0.1 ns, extracted | 16.0% | 0.62% | 0.17% |
+| 1.5 ns, extracted | 15.8% | 0.57% | 0.10% |
+
+The figures are percentages of VDD, from the same two runs. The internal clock buffer keeps the dip nearly independent of the clock slew, and Q stays far inside the 10% of the glitch row.
+
+## Views
+
+The Liberty tables come from our characteriser on the extracted netlist (`make characterise liberty`), with the sequential part described in the characterisation note. At tt, with 0.01 ns clock and data slews, the searches gave:
+
+| Figure | tt | ss |
+|---|---|---|
+| setup, D rising / falling (ps) | -47 / 84 | -56 / 120 |
+| hold, D rising / falling (ps) | 151 / -47 | 228 / -46 |
+| min_pulse_width, CLK high / low (ps) | 174 / 670 | 305 / 669 |
+
+The low phase is the longer one, because it must both precharge y through a 0.18 um pFET against the keeper of y and let x follow D through the p-latch. The hold of a rising D grows with the clock slew, to 304 ps at tt and 526 ps at ss with a 1.5 ns clock, because the internal clock reaches the p-latch later. The Verilog model (`verilog/jotal_dfftspc_4.v`) carries the tt delay and `$setuphold` at the grid point nearest 0.05 ns and 4 fF, and the datasheet is generated from the Liberty and LEF.
+
+## Floorplan
+
+The cell is 19 sites (8.74 by 5.44 um, 47.546 um2), drawn by `cells/jotal_dfftspc_4/layout.py` from our `fet` PCell. The devices need about 14 um of diffusion in one row, so each half holds two device rows.
+
+| Row | Bottom or top edge of diffusion (um) | Contents |
+|---|---|---|
+| D, next to VPWR | top 5.01 | P3 with the D-gated keeper pull-up, the three fingers of P4 |
+| C, above the well edge | bottom 2.90 | clock inverters, P1 and P2, the keeper pFETs of x, y and qb, the output pFETs |
+| B, below the well edge | top 2.235 | clock inverters, N1 with the keeper pull-down of x, the keeper nFETs of x, y and qb, the output nFETs |
+| A, next to VGND | bottom 0.43 | the evaluate stack and the n-latch pull-down (N2, N3, N4, N5) |
+
+A poly licon must stay 0.110 um from psdm (licon.9, SKY130 Process Design Rules, periphery rules, licon), and the template puts psdm over the whole upper half of every logic cell, so no gate can be contacted above 2.61 um. Every gate of rows C and D therefore reaches a contact by poly: row D gates join a row C gate of the same net across the channel between them (P3 to P2, the keeper pull-up to P1, P4 to the sense inverter of y), and row C gates join a row B gate of the same net across the band between rows B and C. The contacts lie in that band (licon at 2.44 to 2.61 um) or in the channel between rows A and B. Row B stops at 2.235 um, so that its strips' li1 clears a band contact by 0.17 um, and two neighbouring columns never both carry a band contact. Row A's gates join row B's where the nets agree (the evaluate stack's x gates, N5's y gate), and have contacts of their own otherwise.
+
+Sources of rows A and D run to the rails in li1. Sources of row B reach VGND through short met1 drops, and the p-latch's source in row C through met1 to the clock inverter's strip. Signals run in li1 where they can, in met1 in the band and over the rows, and in met2 for ck, y, Q and the keeper node su, which cross the cell. The LEF carries the met2 as obstruction.
+
+The internal clock (ck, ckb), the stage outputs (x, y, qb) and the keeper nodes (xb, yb) carry li1 labels in the top cell.
+
+Signoff's drc, abutment, lvs, pex, lef and original passed on this layout with jotal_inv_8 and jotal_tap (a scratch configuration with those three cells), and netgen matched 36 devices and 20 nets.
