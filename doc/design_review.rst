@@ -23,7 +23,7 @@ Findings on the plan
      - The TSPC margins bench clocked CLK at a min_pulse_width equal to the shortest width that still captures. The nominal margin was then close to zero, and about half of 50 mismatch samples would fail the binding rows.
      - high
      - min_pulse_width is 1.25 times the boundary found by the search, which stays below 1/0.7 so that a pulse 30% short still fails in signoff. The bench drives CLK at that width.
-     - Not built yet. Margins rows dfftspc_4_capture_margin and dfrtspc_4_capture_margin over 50 samples, and signoff's arcs on min_pulse_width.
+     - Partly built. The characteriser writes 1.25 times the shortest capturing phase as min_pulse_width, and signoff's arcs on jotal_dfftspc_4 passed at tt and ss. The margins rows over 50 samples wait for the margins bench.
    * - R2
      - Moving a table value 0.005 um past its limit does not change the drawing for licon.12, licon.13 and licon.17, nor for centred licon.5c and licon.7 at most widths. For licon.15 the drawing and our deck's limit move together. Such faults cannot fire, and signoff's fault check fails.
      - high
@@ -48,7 +48,7 @@ Findings on the plan
      - A flop as wide as dfxtp_4 takes 19 sites, which is 47.5456 um2 and above the stated 47.5 um2. A flop with reset, keepers and a clock buffer does not fit in 19 sites with one device row.
      - medium
      - The limit is 47.6 um2 (19 sites). Flops use two device rows per well, and a floorplan is drawn before the layout.
-     - Partly built. The template check refuses a flop wider than 19 sites (``tests/test_template.py``). The spec rows \*_area wait for the flops.
+     - Partly built. The template check refuses a flop wider than 19 sites (``tests/test_template.py``), and jotal_dfftspc_4 is drawn in 19 sites with two device rows in each half. Its spec row stays pending with a 'tool:' reason, because signoff measures the row's figure over the whole layout rather than the outline.
    * - R7
      - A passing removal leaves Q at its reset value. There is no clock-to-Q to push out, so the search has nothing to measure on its passing side.
      - high
@@ -68,7 +68,7 @@ Findings on the plan
      - Plain bisection for setup, hold, recovery and removal takes about 1,900 transients a corner, or 27 minutes against a budget of 15.
      - medium
      - A secant search warm-started from the neighbouring grid point, with one reference clock-to-Q per slew pair, needs about 700 transients. The characteriser prints its counts and times.
-     - Partly built. The warm-started secant search and its pytest cases are in place, and the characteriser prints its transients and time per cell and corner. The flops' constraint budget is measured when they are characterised.
+     - Built for jotal_dfftspc_4. Its constraint searches took 429 transients in 399 s at tt and 487 in 466 s at ss, in ``make characterise`` on 8 cores on 2026-12-20.
    * - R11
      - Signoff's own simulations (mismatch samples, fault copies, logic and arcs) add up to about 34 core-minutes, and a 2-core machine would run past 60 minutes.
      - high

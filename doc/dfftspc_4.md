@@ -131,4 +131,4 @@ Sources of rows A and D run to the rails in li1. Sources of row B reach VGND thr
 
 The internal clock (ck, ckb), the stage outputs (x, y, qb) and the keeper nodes (xb, yb) carry li1 labels in the top cell.
 
-Signoff's drc, abutment, lvs, pex, lef and original passed on this layout with jotal_inv_8 and jotal_tap (a scratch configuration with those three cells), and netgen matched 36 devices and 20 nets.
+`signoff run signoff/jotal.toml` on the files of commit 8498c57 passed drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, rebuilt and faults with jotal_dfftspc_4 in the library, and netgen matched 36 devices and 20 nets. The `d_clk_swapped` fault, which exchanges D and CLK in a copy of the schematic and the layout, was caught by logic. The area row stays pending, with a 'tool:' reason in `signoff/pending`.
