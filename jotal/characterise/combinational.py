@@ -28,16 +28,22 @@ def full_ramp(slew, thresholds):
     return slew * thresholds["slew_derate"] / (thresholds["slew_high"] - thresholds["slew_low"])
 
 
-def fixture(cell, spec):
-    """Sources, load and instance of a one-input cell; its nets carry the cell's name."""
-    ports = []
+def instance_nets(cell, spec):
+    """Nets of the cell's ports in order: ground, the cell's own supply, or the port's name and the cell's."""
+    nets = []
     for port in spec["ports"]:
         if port in ("VGND", "VNB"):
-            ports.append("0")
+            nets.append("0")
         elif port in ("VPWR", "VPB"):
-            ports.append(f"vpwr_{cell}")
+            nets.append(f"vpwr_{cell}")
         else:
-            ports.append(f"{port.lower()}_{cell}")
+            nets.append(f"{port.lower()}_{cell}")
+    return nets
+
+
+def fixture(cell, spec):
+    """Sources, load and instance of a one-input cell; its nets carry the cell's name."""
+    ports = instance_nets(cell, spec)
     source = f"{spec['input'].lower()}_{cell}"
     output = f"{spec['output'].lower()}_{cell}"
     return [

@@ -4,7 +4,7 @@ from time import perf_counter
 
 import numpy as np
 
-from jotal.characterise.combinational import MAX_STEP, TABLES, full_ramp, loads, slews
+from jotal.characterise.combinational import MAX_STEP, TABLES, full_ramp, instance_nets, loads, slews
 from jotal.characterise.search import Outcome, SearchError, constraint, pass_fail, worst
 from jotal.characterise.waveform import MeasureError, edge, integral
 
@@ -43,14 +43,7 @@ def names(cell, spec):
 def fixture(cell, spec):
     """Sources, load and instance of a flip-flop. Every edge is a ramp of its own, stacked in series, so that
     any phase width and overlap of edges gives the right waveform, and every time is a parameter."""
-    ports = []
-    for port in spec["ports"]:
-        if port in ("VGND", "VNB"):
-            ports.append("0")
-        elif port in ("VPWR", "VPB"):
-            ports.append(f"vpwr_{cell}")
-        else:
-            ports.append(f"{port.lower()}_{cell}")
+    ports = instance_nets(cell, spec)
     net = names(cell, spec)
     c = f"_{cell}"
     ramp = "pwl(0 0 {{{time}-{ramp}/2}} 0 {{{time}+{ramp}/2}} {{{level}}})"
