@@ -148,6 +148,10 @@ which 864 s were the characterisation. Eight cores can only shorten it, and not 
 the constraint searches at ss (453 s). The results of this run are the same, figure for figure, as those
 of the run in the table.
 
+The 2 ns high phase came after these runs. In CI's clean-clone run of commit 8498c57 on 8 cores, the
+constraint searches took 429 transients in 415 s at tt and 487 in 469 s at ss, and the stage took
+475 s. The step check above was not repeated after that change.
+
 ### Output load
 
 The kit's sky130_fd_sc_hd__dfxtp_4 states a max_capacitance of 0.547 pF at tt and 0.345 pF at ss,

@@ -104,7 +104,7 @@ The figures are percentages of VDD, from the same two runs. The internal clock b
 
 ## Views
 
-The Liberty tables come from our characteriser on the extracted netlist (`make characterise liberty`), with the sequential part described in the characterisation note. At tt, with 0.01 ns clock and data slews, the searches gave:
+The Liberty tables come from our characteriser on the extracted netlist (`make characterise liberty`), with the sequential part described in the characterisation note. The figures below are from the committed Liberty of commit 8498c57, which CI's clean-clone run rebuilt identically. With 0.01 ns clock and data slews, the searches gave:
 
 | Figure | tt | ss |
 |---|---|---|
