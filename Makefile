@@ -18,7 +18,7 @@ CHARACTERISER := $(wildcard jotal/characterise/*.py) characterise/settings.toml
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 .PHONY: all cells lef extract characterise liberty verilog datasheets benches-record sweep rules \
-	extra-drc extra-drc-sweep interpolation offset-study \
+	extra-drc extra-drc-sweep interpolation offset-study mismatch-study mismatch-record \
 	fault-patches template \
 	test pytest signoff pending lock views clean
 
@@ -116,6 +116,20 @@ extra-drc-sweep:
 offset-study:
 	$(PYTHON) -m jotal.study.offset build/signoff/pcells/report.json
 
+# Both read the report of the last signoff run of signoff/jotal.toml. The margins samples run
+# inside signoff, so their time is taken from the first sample's deck to the last sample's log.
+MARGINS = build/signoff/jotal/spec/margins
+
+mismatch-study:
+	$(PYTHON) -m jotal.study.mismatch build/signoff/jotal/report.json build/mismatch.md
+	@first=$$(stat -c %Y $(MARGINS)/*/run.sp | sort -n | head -1); \
+	last=$$(stat -c %Y $(MARGINS)/*/run.log | sort -n | tail -1); \
+	echo "mismatch samples: $$(( last - first )) s inside signoff"
+
+mismatch-record:
+	$(PYTHON) -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md \
+		--commit $$(git rev-parse --short HEAD)
+
 fault-patches:
 	$(PYTHON) tests/cases/faults/table_faults.py
 	$(PYTHON) tests/cases/faults/code_faults.py
@@ -139,6 +153,7 @@ test:
 	@$(call stage,rule sources own deck template,$(MAKE) --no-print-directory rules extra-drc template)
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 	@$(call stage,signoff cells,signoff run signoff/jotal.toml)
+	@$(call stage,mismatch study,$(MAKE) --no-print-directory mismatch-study)
 	@$(call stage,signoff pcells,signoff run signoff/pcells.toml)
 	@$(call stage,offset study,$(MAKE) --no-print-directory offset-study)
 	@$(MAKE) --no-print-directory pending

@@ -65,12 +65,12 @@ Figures at tt, 0.1 ns slews and 20 fF, from `python3 benches/dfftspc_4_sizing.py
 | clock-to-Q, Q falling | 216.0 | 263.9 | 288.6 | 395.7 |
 | setup, D rising | -31.9 | 44.0 | -44.1 | 68.6 |
 | setup, D falling | 47.0 | 95.0 | 77.5 | 119.3 |
-| hold, D rising | -31.0 | -59.1 | -48.0 | -50.8 |
-| hold, D falling | 121.0 | -33.0 | 147.0 | -39.4 |
+| hold, D falling | -31.0 | -59.1 | -48.0 | -50.8 |
+| hold, D rising | 121.0 | -33.0 | 147.0 | -39.4 |
 | D-to-Q | 263.0 | 358.9 | 366.1 | 515.0 |
 | shift margin | 95.0 | 296.9 | 141.6 | 420.4 |
 
-The D-to-Q ratio is 0.733 between the schematics and 0.711 between the extracted cells, under the binding bound of 1.0 and just over the stretch bound of 0.7. The worse data edge is D falling in both. The flops bench, which judges the row, comes in a later issue.
+The D-to-Q ratio is 0.733 between the schematics and 0.711 between the extracted cells, under the binding bound of 1.0 and just over the stretch bound of 0.7. The worse data edge is D falling in both. The study printed each hold under the edge of the captured value, so the two hold rows were first written the wrong way round. They are named here by the edge of D, as in Liberty and in the flops bench, which agrees with them (see Benches).
 
 The kit's figures are within 1 ps of the schematic trial in the plan (setup 44 and 94 ps, clock-to-Q 275 and 264 ps, D-to-Q 358 ps). The ratio is of schematics. The kit's own D-to-Q grows from 358 to about 525 ps when extracted, so the binding row (at most 1.0) is judged only on the extracted netlists.
 
@@ -113,6 +113,61 @@ The Liberty tables come from our characteriser on the extracted netlist (`make c
 | min_pulse_width, CLK high / low (ps) | 174 / 670 | 305 / 669 |
 
 The low phase is the longer one, because it must both precharge y through a 0.18 um pFET against the keeper of y and let x follow D through the p-latch. The hold of a rising D grows with the clock slew, to 304 ps at tt and 526 ps at ss with a 1.5 ns clock, because the internal clock reaches the p-latch later. The Verilog model (`verilog/jotal_dfftspc_4.v`) carries the tt delay and `$setuphold` at the grid point nearest 0.05 ns and 4 fF, and the datasheet is generated from the Liberty and LEF.
+
+## Benches
+
+The specification's rows for the cell are judged by five SPICE benches under `benches/`, which signoff runs on the extracted netlists of our cell and of sky130_fd_sc_hd__dfxtp_4. The figures below are from `signoff run signoff/jotal.toml --only spec` on the benches of commit 257af6d (OPEN, every failing row pending for the cells not built yet).
+
+| Figure | jotal_dfftspc_4 tt | dfxtp_4 tt | jotal_dfftspc_4 ss | dfxtp_4 ss |
+|---|---|---|---|---|
+| clock-to-Q, Q rising / falling (ps) | 311.0 / 288.9 | 381.2 / 395.8 | 474.7 / 417.7 | 606.5 / 631.9 |
+| setup, D rising / falling (ps) | -44.5 / 77.5 | 68.8 / 119.5 | -62.1 / 104.9 | 135.2 / 207.4 |
+| hold, D rising / falling (ps) | 148.3 / -46.8 | -37.5 / -50.7 | 226.1 / -56.0 | -46.8 / -65.2 |
+| clock-to-Q into its own D pin, rising / falling (ps) | 268.1 / 265.0 | 338.2 / 360.2 | 409.3 / 384.8 | 543.8 / 580.6 |
+| D-to-Q (ps) | 366.5 | 515.3 | 522.6 | 839.3 |
+| shift margin (ps) | 116.7 | 375.8 | 158.7 | 590.6 |
+| Q excursion at a 1.5 ns clock slew, D equal to Q (% of VDD) | 0.20 | 0.005 | 0.17 | 0.007 |
+| energy per cycle, 100 MHz, D toggling (fJ) | 246.1 | 135.5 | 184.5 | 107.4 |
+
+| Row | tt | ss | Bound | Status |
+|---|---|---|---|---|
+| dfftspc_4_d_to_q_ratio | 0.711 | 0.623 | at most 1.0 | met |
+| dfftspc_4_d_to_q_ratio_stretch | 0.711 | 0.623 | at most 0.7 | missed at tt (stretch) |
+| dfftspc_4_shift_margin | 116.7 ps | 158.7 ps | at least 0 | met |
+| dfftspc_4_retention, 25 / 125 C | 0.49 / 0.60% | 0.81 / 1.16% | at most 10% | met |
+| dfftspc_4_capture_at_max_slew | 1 | 1 | at least 1 | met |
+| dfftspc_4_glitch_at_max_slew | 0.20% | 0.17% | at most 10% | met |
+| dfftspc_4_capture_margin, 50 samples | 97.4 ps (least, seed 27) | | at least 0 | met |
+| dfftspc_4_pulse_width, 50 samples | 0.0173 (sigma/mean) | | at most 0.05 | met (stretch) |
+| dfftspc_4_energy_ratio | 1.815 | 1.717 | at most 1.0 | missed (stretch) |
+
+### flops
+
+Each cell is clocked three times with 0.1 ns slews and 20 fF on Q. The first edge stores the old value, the second captures the new one, and Q must hold it up to the third. The high phase is 2 ns, as in the characteriser, so that a half-written node has time to move Q before it is judged. Both cells are searched side by side in one transient per step, by bisection over ten steps from a range whose ends are simulated first and must fail and pass.
+
+- Setup is the D lead at which clock-to-Q has grown by 10%.
+- Hold is the larger of two searches (S1). In the first, D returns after a capture that moves Q, and the point passes only if clock-to-Q is within 10% of the reference and Q stays within 10% of VDD of the new value up to the next rising edge. In the second, D equals the old Q before the edge and leaves after it, and Q must not move. The second search starts at the first one's hold and runs only for a cell that fails there.
+- A copy of each cell drives the D pin of a third copy, and its clock-to-Q gives the shift margin.
+
+The step limit is 10 ps. A trial of the bench at tt with a 5 ps limit gave a D-to-Q of 366.2 ps (the sizing study's extracted run: 366.1 ps) and a ratio of 0.7106, against 366.5 ps and 0.7112 with 10 ps, which halves the run time to about 2 minutes a corner.
+
+The ratio misses the stretch bound of 0.7 at tt by 0.011. The larger sum is that of a falling D, its setup (77.5 ps, x rising through the two series pFETs of the p-latch) plus clock-to-Q with Q falling (288.9 ps). The bound needs about 6 ps out of that sum, for example from a wider p-latch or n-latch pull-up.
+
+### clock_slew and retention
+
+The clock_slew bench drives CLK with a 1.5 ns slew (clk_slew_max). D moves 2 ns before the capturing edge, and copies with D equal to Q measure Q's largest excursion over the next two edges. qb dips by 15.4% of VDD at tt while capturing 0 after 0, and the output inverter leaves 0.20% on Q. The sizing study gave 0.57% for the same excursion. A copy of the bench's tt deck with the study's 3.83 ns phase still gave 0.197%, and the study with its first edge 2 ns later still gave 0.57%, so the difference lies elsewhere in the two fixtures (the study, for one, reads the kit's models through sky130.lib.spice) and has not been traced. Both are far inside the 10% bound.
+
+The retention bench stores 0 and 1 and holds CLK high or low for half a period of fclk_min (50 us). In half of the copies D moves to the other value 1 ns into the held phase (S4). Every labelled storage node is compared with its level for that clock, stored value and D, which are those of the characteriser's state nodes (x = !D & (!CLK | !Q), y = !CLK | Q, qb = !Q). The worst node is x at every corner.
+
+### margins
+
+Four copies are clocked at the Liberty min_pulse_width of the high phase, read at a 0.1 ns clock slew (240.6 ps at tt) and at clk_slew_max (1554.6 ps), as corner parameters in `signoff/jotal.toml` that `tests/test_benches.py` holds to the Liberty. The write window is the high phase of the internal clock ck at VDD/2, and the margin is its end less the time qb crosses VDD/2. Q and qb are read just before the next rising edge (S3), and a copy that is not at the captured level, or whose ck or qb never crosses, prints minus the window width (R4). `jotal/study/mismatch.py` reads the run and writes `doc/mismatch.md`.
+
+Two nominal runs with shorter pulses show the negative figures: `signoff sim signoff/jotal.toml margins --corner tt --samples 0 --at dfftspc_4_min_high_100ps=0.06e-9` printed -60 ps (ck never rose, so the CLK width is given), and the same at 0.12e-9 printed -111.6 ps (a 111.6 ps window that did not capture). At 0.15e-9 the cell captured with a margin of 21.4 ps.
+
+### energy
+
+Each cell has its own supply and sources, and the energy of a cycle is the supply's plus the charge drawn into CLK and D, taken at VDD. Our cell spends 1.8 times the energy of dfxtp_4 at tt. The cost is in holding 0. With D held at 0 it took 219 fJ a cycle, against 59 fJ with D held at 1 (dfxtp_4: 46 fJ either way), from the bench deck of the tt run with its D sources set to 0 and to VDD. With x high, y is precharged in every low phase and discharged in every high phase, and qb dips at every rising edge while y falls, so y, its keeper and the three P4 fingers switch in every cycle. Meeting the stretch bound would need a stage that leaves y alone when the captured value does not change, such as a conditional precharge, which costs a device in the slow path.
 
 ## Floorplan
 

@@ -1,0 +1,35 @@
+Written by `python3 -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md` from /work/main/build/signoff/jotal/report.json.
+Commit 257af6d.
+
+# Capture margin under mismatch
+
+The margins bench was run in 50 mismatch samples at tt. It places four copies of each flop, which capture 1 and 0 at a 0.1 ns clock slew and at clk_slew_max, with CLK high for the Liberty min_pulse_width. The capture margin of a copy is the end of its write window less the time its storage node crosses VDD/2, and a failed capture is given as minus the window width. A sample's capture margin and pulse width are the least of its four copies.
+
+Every figure below was read from the sample logs. The least capture margin and the sigma/mean of the pulse width agree with values.csv. Sigma is the sample standard deviation (n - 1), as signoff uses for sigma/mean.
+
+## jotal_dfftspc_4
+
+| Row | Status | Signoff text |
+|---|---|---|
+| dfftspc_4_capture_margin | pass | 97.401 ps (at least 0) at tt sample 27; 50 values from 97.401 to 126.27 |
+| dfftspc_4_pulse_width | met (stretch) | 0.01725081 (at most 0.05) at tt, sigma/mean of 50 samples |
+
+| Figure | Value | Seed |
+|---|---|---|
+| Samples | 50 | |
+| Least capture margin | 97.401 ps | 27 |
+| Least window width | 235.7 ps | 27 |
+| Capture margin mean | 113.31 ps | |
+| Capture margin sigma | 5.82 ps | |
+| Pulse width mean | 245.20 ps | |
+| Pulse width sigma | 4.23 ps | |
+| Pulse width sigma/mean | 0.01725 | |
+
+No sample failed.
+
+## Not measured
+
+These flops have rows in the specification, but the margins bench does not drive them yet.
+
+- jotal_dffpl_4: jotal_dffpl_4 is not built yet, so the margins bench has no lines for it
+- jotal_dfrtspc_4: jotal_dfrtspc_4 is not built yet, so the margins bench has no lines for it
