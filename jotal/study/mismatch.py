@@ -334,9 +334,9 @@ def flop_section(flop):
 
 
 def render(flops, command, report_path, commit=None):
-    lines = [f"Written by `{command}` from {Path(report_path).resolve()}."]
+    lines = [f"Written by `{command}` from {report_path}."]
     if commit:
-        lines.append(f"Commit {commit}.")
+        lines.append(f"The signoff run was of commit {commit}.")
     lines += [
         "",
         "# Capture margin under mismatch",

@@ -1,5 +1,5 @@
-Written by `python3 -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md` from /work/main/build/signoff/jotal/report.json.
-Commit 257af6d.
+Written by `python3 -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md` from build/signoff/jotal/report.json.
+The signoff run was of commit 257af6d.
 
 # Capture margin under mismatch
 
