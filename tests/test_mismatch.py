@@ -94,8 +94,8 @@ def test_run_report(tmp_path, capsys):
     out = tmp_path / "mismatch.md"
     assert mismatch.main([str(report), str(out), "--commit", "257af6d"]) == 0
     lines = out.read_text().splitlines()
-    assert lines[0] == f"Written by `python3 -m jotal.study.mismatch {report} {out}` from {report.resolve()}."
-    assert lines[1] == "Commit 257af6d."
+    assert lines[0] == f"Written by `python3 -m jotal.study.mismatch {report} {out}` from {report}."
+    assert lines[1] == "The signoff run was of commit 257af6d."
     assert "| dfftspc_4_capture_margin | pass | 97.401 ps (at least 0) at tt sample 27; 50 values from 97.401 to 126.27 |" \
         in lines
     assert "| dfftspc_4_pulse_width | met (stretch) | 0.01725081 (at most 0.05) at tt, sigma/mean of 50 samples |" \
