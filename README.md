@@ -38,7 +38,7 @@ The kit is sky130A under `$PDK_ROOT`. Every package named in the requirements is
 | `cells/NAME/` | the schematic (`NAME.cdl`) and layout source (`layout.py`) of each cell |
 | `lef/`, `lib/`, `verilog/` | committed views, each generated and marked so in its first line |
 | `characterise/settings.toml` | thresholds, grids and search settings of the characteriser |
-| `benches/` | signoff benches (drivers beside the kit, the tap's rail current, the guard_pair offset) and the flip-flop's sizing study |
+| `benches/` | signoff benches (flip-flop timing, retention, clock slew, mismatch margins and energy beside the kit's dfxtp_4, drivers beside the kit, the tap's rail current, the guard_pair offset) and the flip-flop's sizing study |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `doc/` | design notes, the contact rules and the design review table |
 | `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere |
@@ -49,6 +49,7 @@ Other targets:
 |---|---|
 | `make characterise` | runs our characteriser at tt and ss side by side on the netlists that `signoff extract` writes, with the midpoints of every grid |
 | `make interpolation` | compares OpenSTA's reading of each corner's Liberty with ngspice at the midpoints between grid points |
+| `make mismatch-study` | reads the margins samples of the last `signoff run signoff/jotal.toml` and writes each flop's least capture margin, pulse-width spread and failing samples to `build/mismatch.md` (`make mismatch-record` writes `doc/mismatch.md`) |
 | `make offset-study` | compares the guard_pair offset of the last `signoff run signoff/pcells.toml` with the hand estimate from the kit's mismatch model |
 | `make liberty`, `make verilog` | Liberty of each corner and Verilog models with specify delays from the tt Liberty |
 | `make sweep` | the PCell sweep layouts and their schematics, both from the parameter list in `jotal/sweep.py` |
