@@ -1,7 +1,7 @@
 * clock_slew: capture and Q excursion of jotal_dfftspc_4 at the largest clock slew, beside dfxtp_4
 
-* The clock slew is clk_slew_max (20% to 80%), D moves with a 0.1 ns slew in the middle of the low
-* phase, 2 ns before the capturing edge's 50% point. The first edge stores the old value.
+* The clock slew is clk_slew_max (20% to 80%). D moves with a 0.1 ns slew late in the low phase,
+* 2 ns before the capturing edge's 50% point. The first edge stores the old value.
 .param ramp = {clk_slew_max/0.6}
 .param dramp = {0.1n/0.6}
 .param cload = 20f

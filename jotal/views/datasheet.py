@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from jotal.views import emit, template
-from jotal.views.benches import read_record, shown
+from jotal.views.benches import listed, read_record, shown
 from jotal.views.cdl import ports
 from jotal.views.verilog import SENTENCES, _block, nearest
 
@@ -22,6 +22,22 @@ TIMING = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 PHYSICAL = {"WELLTAP": "none, well tap", "SPACER": "none, fill"}
 CHECKS = {"setup_rising": ("setup", "D rising", "D falling"), "hold_rising": ("hold", "D rising", "D falling"),
           "min_pulse_width": ("pulse width", "high", "low")}
+
+# BENCHES BESIDE A KIT CELL
+BESIDE = {"jotal_dfftspc_4": "sky130_fd_sc_hd__dfxtp_4"}
+BESIDE_ROWS = [
+    ("Clock-to-Q, Q rising (ps)", "flops", "cq_rise_ps"),
+    ("Clock-to-Q, Q falling (ps)", "flops", "cq_fall_ps"),
+    ("Setup, D rising (ps)", "flops", "setup_rise_ps"),
+    ("Setup, D falling (ps)", "flops", "setup_fall_ps"),
+    ("Hold, D rising (ps)", "flops", "hold_rise_ps"),
+    ("Hold, D falling (ps)", "flops", "hold_fall_ps"),
+    ("D-to-Q (ps)", "flops", "d_to_q_ps"),
+    ("Shift margin (ps)", "flops", "shift_margin_ps"),
+    ("Energy per cycle (fJ)", "energy", "energy_fj"),
+    ("Captures at the largest clock slew", "clock_slew", "capture"),
+    ("Glitch at the largest clock slew (%)", "clock_slew", "glitch_pct"),
+]
 
 
 class DatasheetError(ValueError):
@@ -215,7 +231,66 @@ def rows_of(cell, rows):
     # Spec rows are named after the cell without its library prefix
     # (inv_8_delay_ratio for jotal_inv_8), so the prefix picks a cell's rows.
     prefix = cell.removeprefix("jotal_") + "_"
-    return [row for row in rows if row["row"].startswith(prefix)]
+    return samples_folded([row for row in rows if row["row"].startswith(prefix)])
+
+
+def samples_folded(rows):
+    """Rows with the mismatch samples of a row and corner folded into one, at the least value."""
+    folded, groups = [], {}
+    for row in rows:
+        match = re.fullmatch(r"(\S+) sample (\d+)", row["where"])
+        if not match:
+            folded.append(row)
+            continue
+        key = (row["row"], match[1])
+        if key not in groups:
+            groups[key] = []
+            folded.append(key)
+        groups[key].append((float(row["value"]), int(match[2]), row))
+    result = []
+    for item in folded:
+        if isinstance(item, dict):
+            result.append(item)
+            continue
+        samples = groups[item]
+        value, seed, row = min(samples, key=lambda sample: (sample[0], sample[1]))
+        result.append(dict(row, where=f"{item[1]}, least of {len(samples)} samples (seed {seed})"))
+    return result
+
+
+def shown_figure(figure, value, where):
+    if figure == "capture":
+        if value not in (0, 1):
+            raise DatasheetError(f"{where}: capture is {value:g}, not 0 or 1")
+        return "yes" if value else "no"
+    if figure.endswith("_pct"):
+        return f"{value:#.3g}"
+    return fixed(value, 1)
+
+
+def beside(cell, rows, corners, where):
+    """Bench figures of cell and of the kit cell that the benches run beside it, by corner."""
+    kit = BESIDE[cell]
+    short = kit.split("__")[-1]
+    prefixes = [(cell, cell.removeprefix("jotal_")), (short, short)]
+    values = {(row["row"], row["where"]): float(row["value"]) for row in rows}
+    ran = {row["row"].split(".")[0] for row in rows if "." in row["row"]}
+    table, absent = [], []
+    for name, bench, figure in BESIDE_ROWS:
+        if bench not in ran:
+            if bench not in absent:
+                absent.append(bench)
+            continue
+        figures = []
+        for corner in corners:
+            for _, prefix in prefixes:
+                key = f"{bench}.{prefix}_{figure}"
+                if (key, corner) not in values:
+                    raise DatasheetError(f"{where}: no {key} at {corner}, though the {bench} bench was run")
+                figures.append(shown_figure(figure, values[key, corner], f"{where} {key} at {corner}"))
+        table.append({"name": name, "figures": figures})
+    return {"kit": kit, "columns": [f"{label} {corner}" for corner in corners for label, _ in prefixes],
+            "rows": table, "absent": f"{listed(absent)} bench{'es' if len(absent) > 1 else ''}" if absent else ""}
 
 
 def shape(corner):
@@ -288,7 +363,9 @@ def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
         timing=timing, energy=energy, checks=checks, pin_energy=pin_energy,
         leakage=[{"when": when, "figures": [f"{corner['leakage'][when]:.3g}" for corner in corners]}
                  for when in reference["leakage"]],
-        benches=shown(ROOT / benches), benches_line=first_line, bench_rows=rows_of(cell, bench_rows))
+        benches=shown(ROOT / benches), benches_line=first_line, bench_rows=rows_of(cell, bench_rows),
+        beside=beside(cell, bench_rows, [corner["name"] for corner in corners], shown(ROOT / benches))
+        if cell in BESIDE else None)
 
 
 def main(argv=None):
