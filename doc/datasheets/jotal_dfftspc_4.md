@@ -98,4 +98,49 @@ All five tables are from:
 
 ## Bench figures
 
-No row of `doc/datasheets/benches.csv` concerns this cell. Its first line is `# Recorded from build/signoff/jotal/spec/values.csv of signoff run signoff/jotal.toml at commit ff6966c on 2026-12-19`.
+### Benches beside sky130_fd_sc_hd__dfxtp_4
+
+The testbenches drive both cells alike, with 0.1 ns slews (20% to 80%) and 20 fF on Q, and take delays at 50% of VDD. Energy per cycle is taken at 100 MHz with D toggling every cycle and includes the charge drawn into CLK and D. Capture and glitch are taken with the clock at the largest slew of the specification (`clk_slew_max`).
+
+Setup and hold are named by the edge of D. Setup is taken where clock-to-Q has grown by 10%, and hold where a change of D after the clock edge no longer delays Q by more than 10% or moves it by more than 10% of VDD. D-to-Q is the larger sum of setup and clock-to-Q over the two edges of D. The shift margin is the lesser clock-to-Q into the D pin of a copy of the cell, less the larger hold. The glitch is the largest excursion of Q from its held value while D equals Q.
+
+| Figure | jotal_dfftspc_4 tt | dfxtp_4 tt | jotal_dfftspc_4 ss | dfxtp_4 ss |
+|---|---|---|---|---|
+| Clock-to-Q, Q rising (ps) | 311.0 | 381.2 | 474.7 | 606.5 |
+| Clock-to-Q, Q falling (ps) | 288.9 | 395.8 | 417.7 | 631.9 |
+| Setup, D rising (ps) | -44.5 | 68.8 | -62.1 | 135.2 |
+| Setup, D falling (ps) | 77.5 | 119.5 | 104.9 | 207.4 |
+| Hold, D rising (ps) | 148.3 | -37.5 | 226.1 | -46.8 |
+| Hold, D falling (ps) | -46.8 | -50.7 | -56.0 | -65.2 |
+| D-to-Q (ps) | 366.5 | 515.3 | 522.6 | 839.3 |
+| Shift margin (ps) | 116.7 | 375.8 | 158.7 | 590.6 |
+| Energy per cycle (fJ) | 246.1 | 135.5 | 184.5 | 107.4 |
+| Captures at the largest clock slew | yes | yes | yes | yes |
+| Glitch at the largest clock slew (%) | 0.197 | 0.00539 | 0.170 | 0.00737 |
+
+### Specification rows
+
+| Row | Corner | Value | Unit | Netlist |
+|---|---|---|---|---|
+| dfftspc_4_d_to_q_ratio | tt | 0.711156 |  | layout |
+| dfftspc_4_d_to_q_ratio | ss | 0.622597 |  | layout |
+| dfftspc_4_d_to_q_ratio_stretch | tt | 0.711156 |  | layout |
+| dfftspc_4_d_to_q_ratio_stretch | ss | 0.622597 |  | layout |
+| dfftspc_4_shift_margin | tt | 116.697 | ps | layout |
+| dfftspc_4_shift_margin | ss | 158.664 | ps | layout |
+| dfftspc_4_retention | tt temp=25 | 0.491444 | % | layout |
+| dfftspc_4_retention | tt temp=125 | 0.596222 | % | layout |
+| dfftspc_4_retention | ss temp=25 | 0.809402 | % | layout |
+| dfftspc_4_retention | ss temp=125 | 1.16433 | % | layout |
+| dfftspc_4_capture_at_max_slew | tt | 1.0 |  | layout |
+| dfftspc_4_capture_at_max_slew | ss | 1.0 |  | layout |
+| dfftspc_4_glitch_at_max_slew | tt | 0.197069 | % | layout |
+| dfftspc_4_glitch_at_max_slew | ss | 0.169728 | % | layout |
+| dfftspc_4_capture_margin | tt, least of 50 samples (seed 27) | 97.401 | ps | layout |
+| dfftspc_4_pulse_width | tt, sigma/mean of 50 samples | 0.017250809650888307 |  | layout |
+| dfftspc_4_energy_ratio | tt | 1.81544 |  | layout |
+| dfftspc_4_energy_ratio | ss | 1.71748 |  | layout |
+| dfftspc_4_area | the bounding box of jotal_dfftspc_4 | 58.368 | um2 | layout |
+| dfftspc_4_area_stretch | the bounding box of jotal_dfftspc_4 | 58.368 | um2 | layout |
+
+The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit ad04ad8 on 2026-12-20 by jotal/views/benches.py`.
