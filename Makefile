@@ -18,7 +18,7 @@ CHARACTERISER := $(wildcard jotal/characterise/*.py) characterise/settings.toml
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 .PHONY: all cells lef extract characterise liberty verilog datasheets benches-record sweep rules \
-	extra-drc extra-drc-sweep interpolation offset-study mismatch-study mismatch-record \
+	extra-drc extra-drc-sweep interpolation offset-study mismatch-study mismatch-record retention-study \
 	fault-patches template \
 	test pytest signoff pending lock views clean
 
@@ -126,6 +126,13 @@ mismatch-study:
 	last=$$(stat -c %Y $(MARGINS)/*/run.log | sort -n | tail -1); \
 	echo "mismatch samples: $$(( last - first )) s inside signoff"
 
+# At 125 C, where the keepers' offsets (tens to hundreds of uV) stand well above ngspice's
+# voltage tolerance of 1 uV. At 25 C they are near it, and a rerun does not reproduce them.
+retention-study:
+	for folder in build/signoff/jotal/spec/retention/*_temp_125*; do \
+		$(PYTHON) -m jotal.study.retention $$folder || exit 1; \
+	done
+
 mismatch-record:
 	$(PYTHON) -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md \
 		--commit $$(git rev-parse --short HEAD)
@@ -154,6 +161,7 @@ test:
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 	@$(call stage,signoff cells,signoff run signoff/jotal.toml)
 	@$(call stage,mismatch study,$(MAKE) --no-print-directory mismatch-study)
+	@$(call stage,retention study,$(MAKE) --no-print-directory retention-study)
 	@$(call stage,signoff pcells,signoff run signoff/pcells.toml)
 	@$(call stage,offset study,$(MAKE) --no-print-directory offset-study)
 	@$(MAKE) --no-print-directory pending

@@ -50,6 +50,8 @@ c010 q010 0 {cload}
 c001 q001 0 {cload}
 c011 q011 0 {cload}
 
+.option method=gear
+
 .control
 set num_threads=1
 tran 1n $&stopv 0 20n
@@ -70,8 +72,8 @@ foreach c 1 0
       let level_y = 1 - $c*(1 - $v)
       let level_qb = 1 - $v
       let level_q = $v
-      let from = $c*(e1v + 3e-9) + (1 - $c)*(f1v + 3e-9)
-      let to = from + holdv - 3e-9
+      let from = $c*(e1v + 10e-9) + (1 - $c)*(f1v + 10e-9)
+      let to = from + holdv - 10e-9
       foreach node x y qb
         meas tran low min v(x{$c}{$v}{$m}.$node) from=$&from to=$&to
         meas tran high max v(x{$c}{$v}{$m}.$node) from=$&from to=$&to
