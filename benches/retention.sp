@@ -50,6 +50,8 @@ c010 q010 0 {cload}
 c001 q001 0 {cload}
 c011 q011 0 {cload}
 
+* Gear integration, because the trapezoidal rule rang on x at the long steps of the hold, by up to
+* 18 mV on either side of its rail, and hid the keepers' offsets of tens of microvolts.
 .option method=gear
 
 .control
@@ -58,7 +60,8 @@ tran 1n $&stopv 0 20n
 
 * LEVEL OF EVERY NODE IN THE HELD STATE
 * With clock level c, stored value v and D at d: x = !d & (!c | !v), y = !c | v, qb = !v and Q = v.
-* Each node is judged from 3 ns after the last edge of its copy to the end of the hold.
+* Each node is judged from 10 ns after the clock edge that starts its copy's hold (9 ns after D
+* moves) to the end of the hold.
 let worst = 0
 let worst_x = 0
 let worst_y = 0
