@@ -78,7 +78,7 @@ Findings on the plan
      - The retention cross-check (leakage times time over capacitance) predicts volts of droop on a node that a keeper holds within millivolts. It could never catch a factor of two.
      - medium
      - The droop is compared with a second run with the keeper removed, and with the keeper's on-resistance times the leakage with the keeper in.
-     - Not built yet. The retention cross-check test.
+     - Built. ``jotal/study/retention.py`` (``make retention-study``, in CI after signoff) compares the bench's worst node with Ron times the leakage and, with the keeper removed, with the leakage times the time over the node's capacitance. On the run of commit a8fc443 at tt and ss, 125 C, the ratios were 0.999 with the keeper and 0.79 to 0.99 without it, inside the window of 0.707 to 1.414. The study also showed that the first retention bench printed integration ringing on a driven node, not a droop (see the design note of jotal_dfftspc_4).
    * - R13
      - The routed block must use every row cell but was planned ahead of most cells, and nothing stopped CI when the central cells failed.
      - medium
@@ -121,7 +121,7 @@ must follow when it is written.
      - The retention bench never changes D, so some floating TSPC nodes are not exercised. After a 1 is captured with CLK held high, a D that stays at 1 keeps the input nFET holding the first-stage node low. If D falls after the hold time, that node floats. With a keeper that is missing or holds one level only, 10 pA on 2 fF over 50 us moves it by 0.25 V, and more when hot. Capturing 0 has the mirror case.
      - medium (needs a missing or one-sided keeper)
      - Each held clock phase is run once with D unchanged and once with D inverted after the hold time. Every node is compared with the level it must have for that D.
-     - Built for jotal_dfftspc_4 in ``benches/retention.sp``, eight copies at 25 and 125 C. In the run of commit 257af6d the largest excursion was 1.16% of VDD (ss, 125 C, node x).
+     - Built for jotal_dfftspc_4 in ``benches/retention.sp``, eight copies at 25 and 125 C. In ``signoff run signoff/jotal.toml --only spec`` at commit a8fc443 the largest excursion was 0.0128% of VDD (tt, 125 C, node qb with the clock low).
 
 Second review of the plan
 -------------------------

@@ -116,7 +116,7 @@ The low phase is the longer one, because it must both precharge y through a 0.18
 
 ## Benches
 
-The specification's rows for the cell are judged by five SPICE benches under `benches/`, which signoff runs on the extracted netlists of our cell and of sky130_fd_sc_hd__dfxtp_4. The figures below are from `signoff run signoff/jotal.toml --only spec` on the benches of commit 257af6d (OPEN, every failing row pending for the cells not built yet).
+The specification's rows for the cell are judged by five SPICE benches under `benches/`, which signoff runs on the extracted netlists of our cell and of sky130_fd_sc_hd__dfxtp_4. The figures below are from `signoff run signoff/jotal.toml --only spec` at commit a8fc443 (OPEN, every failing row pending for the cells not built yet). The same run at commit 257af6d, before the retention bench was changed, gave the same figures for every other row.
 
 | Figure | jotal_dfftspc_4 tt | dfxtp_4 tt | jotal_dfftspc_4 ss | dfxtp_4 ss |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ The specification's rows for the cell are judged by five SPICE benches under `be
 | dfftspc_4_d_to_q_ratio | 0.711 | 0.623 | at most 1.0 | met |
 | dfftspc_4_d_to_q_ratio_stretch | 0.711 | 0.623 | at most 0.7 | missed at tt (stretch) |
 | dfftspc_4_shift_margin | 116.7 ps | 158.7 ps | at least 0 | met |
-| dfftspc_4_retention, 25 / 125 C | 0.49 / 0.60% | 0.81 / 1.16% | at most 10% | met |
+| dfftspc_4_retention, 25 / 125 C | 0.0009 / 0.0128% | 0.0009 / 0.0038% | at most 10% | met |
 | dfftspc_4_capture_at_max_slew | 1 | 1 | at least 1 | met |
 | dfftspc_4_glitch_at_max_slew | 0.20% | 0.17% | at most 10% | met |
 | dfftspc_4_capture_margin, 50 samples | 97.4 ps (least, seed 27) | | at least 0 | met |
@@ -153,11 +153,33 @@ The step limit is 10 ps. A trial of the bench at tt with a 5 ps limit gave a D-t
 
 The ratio misses the stretch bound of 0.7 at tt by 0.011. The larger sum is that of a falling D, its setup (77.5 ps, x rising through the two series pFETs of the p-latch) plus clock-to-Q with Q falling (288.9 ps). The bound needs about 6 ps out of that sum, for example from a wider p-latch or n-latch pull-up.
 
-### clock_slew and retention
+### clock_slew
 
 The clock_slew bench drives CLK with a 1.5 ns slew (clk_slew_max). D moves 2 ns before the capturing edge, and copies with D equal to Q measure Q's largest excursion over the next two edges. qb dips by 15.4% of VDD at tt while capturing 0 after 0, and the output inverter leaves 0.20% on Q. The sizing study gave 0.57% for the same excursion. A copy of the bench's tt deck with the study's 3.83 ns phase still gave 0.197%, and the study with its first edge 2 ns later still gave 0.57%, so the difference lies elsewhere in the two fixtures (the study, for one, reads the kit's models through sky130.lib.spice) and has not been traced. Both are far inside the 10% bound.
 
-The retention bench stores 0 and 1 and holds CLK high or low for half a period of fclk_min (50 us). In half of the copies D moves to the other value 1 ns into the held phase (S4). Every labelled storage node is compared with its level for that clock, stored value and D, which are those of the characteriser's state nodes (x = !D & (!CLK | !Q), y = !CLK | Q, qb = !Q). The worst node is x at every corner.
+### retention
+
+The retention bench stores 0 and 1 and holds CLK high or low for half a period of fclk_min (50 us). In half of the copies D moves to the other value 1 ns into the held phase (S4). Every labelled storage node and Q is compared with its level for that clock, stored value and D, which are those of the characteriser's state nodes (x = !D & (!CLK | !Q), y = !CLK | Q, qb = !Q), from 10 ns after the clock edge that starts the hold to its end.
+
+A node that only its keeper holds sits off its rail by the keeper's on-resistance times the leakage of the off devices at the node. At 125 C the worst node is qb while the clock is low (230.8 uV at tt, 60.1 uV at ss), and x while the clock is high with a stored 1 and D moved to 0 comes next (204 and 51.7 uV). Each offset is settled within the first nanoseconds of the window and stays constant over the 50 us. At 25 C every offset is under 20 uV.
+
+The first version of the bench used the trapezoidal rule and judged nodes from 3 ns after the edge. It printed 0.49 to 1.16% of VDD, all of it on x in clock-low cases with D moved, where the p-latch drives x and the keeper plays no part. That excursion was ringing of the integration at the long steps of the hold. It changed sign from one time point to the next, swung past the rail by as much as away from it (17 mV below ground at ss, 125 C), and fell to 0.19 mV when the same case was rerun with a 2 ps step. The bench now integrates with Gear's method and starts the window 10 ns after the edge.
+
+`jotal/study/retention.py` compares the figure with a second simulation and with a hand calculation, tightly enough to catch a factor of 2 (R12). It reruns the bench deck of a signoff run folder and must reproduce its figure to 0.1%. For the worst node it then takes the case in which only the keeper holds that node, simulates it again with the keeper removed, and reads the leakage, the keeper's on-resistance and the node's capacitance from the operating point of the held state. `make retention-study` runs it on both 125 C folders of the last signoff run, in CI after signoff. At 25 C the offsets are within a few times ngspice's voltage tolerance (1 uV), and a rerun does not reproduce them to 0.1%.
+
+| Figure, run of commit a8fc443 | qb, tt, 125 C | qb, ss, 125 C | x, tt, 125 C | x, ss, 125 C |
+|---|---|---|---|---|
+| bench offset (uV) | 230.8 | 60.1 | 204.0 | 51.7 |
+| keeper on-resistance (kohm) | 3.46 | 4.76 | 6.92 | 9.51 |
+| leakage with the keeper (nA) | 66.7 | 12.6 | 29.5 | 5.44 |
+| on-resistance times leakage (uV) | 230.9 | 60.1 | 204.1 | 51.8 |
+| simulated over hand, with the keeper | 0.999 | 0.999 | 0.999 | 0.999 |
+| node capacitance, hand / AC (fF) | 10.31 / 12.02 | 10.34 / 12.12 | 4.54 / 4.54 | 4.58 / 4.60 |
+| without the keeper, time to move 5% of VDD (ns) | 17.9 | 79.7 | 15.3 | 70.0 |
+| leakage times that time over capacitance (mV) | 114.3 | 96.0 | 96.6 | 80.5 |
+| simulated over hand, without the keeper | 0.787 | 0.833 | 0.931 | 0.993 |
+
+The x columns are from `python3 -m jotal.study.retention FOLDER --node x`. The hand capacitance of qb is 15% below its AC value, which shows in the ratio without the keeper. It is the extracted capacitors plus the gate, overlap and junction capacitances of the devices at the node, and the difference is most likely the Miller capacitance through the output stage, which the hand sum leaves out. Without its keeper, x would lose 5% of VDD within 15 ns at tt, 125 C, while with it x stays within 0.012% of VDD for 50 us.
 
 ### margins
 

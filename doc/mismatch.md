@@ -1,5 +1,5 @@
 Written by `python3 -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md` from build/signoff/jotal/report.json.
-The signoff run was of commit ad04ad8.
+The signoff run was of commit a8fc443.
 
 # Capture margin under mismatch
 

@@ -128,10 +128,10 @@ Setup and hold are named by the edge of D. Setup is taken where clock-to-Q has g
 | dfftspc_4_d_to_q_ratio_stretch | ss | 0.622597 |  | layout |
 | dfftspc_4_shift_margin | tt | 116.697 | ps | layout |
 | dfftspc_4_shift_margin | ss | 158.664 | ps | layout |
-| dfftspc_4_retention | tt temp=25 | 0.491444 | % | layout |
-| dfftspc_4_retention | tt temp=125 | 0.596222 | % | layout |
-| dfftspc_4_retention | ss temp=25 | 0.809402 | % | layout |
-| dfftspc_4_retention | ss temp=125 | 1.16433 | % | layout |
+| dfftspc_4_retention | tt temp=25 | 0.000888889 | % | layout |
+| dfftspc_4_retention | tt temp=125 | 0.0128197 | % | layout |
+| dfftspc_4_retention | ss temp=25 | 0.000875 | % | layout |
+| dfftspc_4_retention | ss temp=125 | 0.00375666 | % | layout |
 | dfftspc_4_capture_at_max_slew | tt | 1.0 |  | layout |
 | dfftspc_4_capture_at_max_slew | ss | 1.0 |  | layout |
 | dfftspc_4_glitch_at_max_slew | tt | 0.197069 | % | layout |
@@ -143,4 +143,4 @@ Setup and hold are named by the edge of D. Setup is taken where clock-to-Q has g
 | dfftspc_4_area | the bounding box of jotal_dfftspc_4 | 58.368 | um2 | layout |
 | dfftspc_4_area_stretch | the bounding box of jotal_dfftspc_4 | 58.368 | um2 | layout |
 
-The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit ad04ad8 on 2026-12-20 by jotal/views/benches.py`.
+The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit a8fc443 on 2026-12-20 by jotal/views/benches.py`.
