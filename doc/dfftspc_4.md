@@ -149,7 +149,7 @@ Each cell is clocked three times with 0.1 ns slews and 20 fF on Q. The first edg
 - Hold is the larger of two searches (S1). In the first, D returns after a capture that moves Q, and the point passes only if clock-to-Q is within 10% of the reference and Q stays within 10% of VDD of the new value up to the next rising edge. In the second, D equals the old Q before the edge and leaves after it, and Q must not move. The second search starts at the first one's hold and runs only for a cell that fails there.
 - A copy of each cell drives the D pin of a third copy, and its clock-to-Q gives the shift margin.
 
-The step limit is 10 ps. A trial of the bench at tt with a 5 ps limit gave a D-to-Q of 366.2 ps (the sizing study's extracted run: 366.1 ps) and a ratio of 0.7106, against 366.5 ps and 0.7112 with 10 ps, which halves the run time to about 2 minutes a corner.
+The step limit is 10 ps, and `signoff sim signoff/jotal.toml flops --corner tt` takes about 2 minutes. An earlier version of the bench, with eleven steps a search and a 5 ps limit, gave a D-to-Q of 366.2 ps at tt (the sizing study's extracted run: 366.1 ps) and a ratio of 0.7106, against 366.5 ps and 0.7112 now.
 
 The ratio misses the stretch bound of 0.7 at tt by 0.011. The larger sum is that of a falling D, its setup (77.5 ps, x rising through the two series pFETs of the p-latch) plus clock-to-Q with Q falling (288.9 ps). The bound needs about 6 ps out of that sum, for example from a wider p-latch or n-latch pull-up.
 
@@ -179,7 +179,7 @@ The first version of the bench used the trapezoidal rule and judged nodes from 3
 | leakage times that time over capacitance (mV) | 114.3 | 96.0 | 96.6 | 80.5 |
 | simulated over hand, without the keeper | 0.787 | 0.833 | 0.931 | 0.993 |
 
-The x columns are from `python3 -m jotal.study.retention FOLDER --node x`. The hand capacitance of qb is 15% below its AC value, which shows in the ratio without the keeper. It is the extracted capacitors plus the gate, overlap and junction capacitances of the devices at the node, and the difference is most likely the Miller capacitance through the output stage, which the hand sum leaves out. Without its keeper, x would lose 5% of VDD within 15 ns at tt, 125 C, while with it x stays within 0.012% of VDD for 50 us.
+The x columns are from `python3 -m jotal.study.retention FOLDER --node x`. The hand capacitance of qb is 15% below its AC value, which shows in the ratio without the keeper. It is the extracted capacitors plus the gate, overlap and junction capacitances of the devices at the node. It leaves out the coupling through the output stage, and the difference has not been traced further. Without its keeper, x would lose 5% of VDD within 15 ns at tt, 125 C, while with it x stays within 0.012% of VDD for 50 us.
 
 ### margins
 
