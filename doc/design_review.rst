@@ -38,7 +38,7 @@ Findings on the plan
      - With the pulse chain shortened, the storage node never crosses VDD/2. The measure returns nothing and voids the run, and unlabelled inner nets cannot be probed in a layout fault. A crash does not count as a catch.
      - high
      - Every figure has a value in every run, and a failed capture prints minus the window width. P, its complement, the delayed D, the internal clock and the storage nodes are labelled in the top cell.
-     - Partly built. The margins bench prints minus the window width for a failed capture of jotal_dfftspc_4, and minus the CLK width where the internal clock never rises. Nominal runs of ``signoff sim signoff/jotal.toml margins --corner tt --samples 0`` with ``--at dfftspc_4_min_high_100ps=0.06e-9`` and ``0.12e-9`` printed -60 and -111.6 ps, and neither run was void. The shortened pulse chain [[fault]], which must fail spec:dffpl_4_capture_margin, waits for jotal_dffpl_4.
+     - Partly built. The margins bench prints minus the window width for a failed capture of jotal_dfftspc_4, and minus the CLK width where the internal clock never rises. Nominal runs of ``signoff sim signoff/jotal.toml margins --corner tt --samples 0`` with ``--at dfftspc_4_min_high_100ps=0.06e-9`` and ``0.12e-9`` printed -60 and -111.6 ps, and neither run was void. ``tests/test_bench_decks.py`` repeats both and a capturing run at 0.15 ns. The shortened pulse chain [[fault]], which must fail spec:dffpl_4_capture_margin, waits for jotal_dffpl_4.
    * - R5
      - ``tapcell -distance 28`` placed taps 55.7 um apart inside rows and none in the first 27.6 um of a row, so Magic reports LU.2 and LU.3 in the routed block.
      - high
