@@ -4,7 +4,7 @@ from time import perf_counter
 
 import numpy as np
 
-from jotal.characterise.combinational import MAX_STEP, TABLES, full_ramp, instance_nets, loads, slews
+from jotal.characterise.combinational import TABLES, full_ramp, instance_nets, loads, slews
 from jotal.characterise.search import Outcome, SearchError, constraint, pass_fail, worst
 from jotal.characterise.waveform import MeasureError, edge, integral
 
@@ -12,6 +12,10 @@ START = 20e-12                # s between the operating point and the first ramp
 SETTLE = 0.5e-9               # s after a clock ramp for Q and the inner nodes at no load
 LOAD_TIME = 16e-9             # s a pF for Q to settle at its load
 LOW = 0.3e-9                  # s after a falling clock ramp for the precharge
+# The flop's tables and midpoints run with a longer step limit than the inverter's 0.99 ps, because Q's
+# fastest edge takes about 19 ps. Against 0.99 ps no value of either corner moved by more than 0.17 ps
+# (0.8% of a fall transition), and the two parts took half the time. Like 0.99, it is no whole picosecond.
+TABLE_STEP = 2.99e-12
 SETTLED = 0.3e-9              # s from the end of a D ramp to the clock edge, where D is settled
 KEPT_SHARE = 0.10             # Q must stay this close to the captured rail
 # A hold that leaves a stored node half written can still move Q once a weak keeper settles it, so a
@@ -165,7 +169,7 @@ class Flop:
     for a cell whose Q alone fixes its state while the clock is low.
     """
 
-    def __init__(self, session, corner, cell, spec, settings, max_step=MAX_STEP, store=False):
+    def __init__(self, session, corner, cell, spec, settings, max_step=TABLE_STEP, store=False):
         self.session, self.corner, self.cell, self.spec, self.settings = session, corner, cell, spec, settings
         self.vdd = corner["vdd"]
         self.thresholds = settings["thresholds"]

@@ -44,7 +44,7 @@ def search(searches, kind, side, clock_slew, data_slew, start):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Search every constraint of a flop again to 0.1 ps, with the "
-                                                 "search step and with the step of the tables, and compare")
+                                                 "search step and with the inverter tables' 0.99 ps, and compare")
     parser.add_argument("results", help="results.json of one corner's characterisation")
     parser.add_argument("cell")
     parser.add_argument("--extracted", default="build/extracted")
@@ -65,18 +65,18 @@ def main(argv=None):
         session = Session()
         session.command("set num_threads=1")
         session.circuit(circuit(corner, args.cell, spec, netlist))
-        steps = {"search": step * 1e-12, "tables": MAX_STEP}
+        steps = {"search": step * 1e-12, "reference": MAX_STEP}
         searches = {name: sequential.Searches(sequential.Flop(session, corner, args.cell, spec, fine, max_step=value),
                                               fine) for name, value in steps.items()}
         begin, largest = time.time(), 0.0
         checked = list(figures(result))
         for number, (kind, side, clock_slew, data_slew, value) in enumerate(checked, start=1):
             found = {name: search(one, kind, side, clock_slew, data_slew, value) for name, one in searches.items()}
-            moved = found["tables"] - found["search"]
+            moved = found["reference"] - found["search"]
             largest = max(largest, abs(moved))
             where = f"{kind} {side} at {clock_slew} ns clock" + (f", {data_slew} ns data" if data_slew else "")
             say(f"stepcheck {corner['name']} {number} of {len(checked)}: {where}: {found['search'] * 1e12:.2f} ps "
-                f"with a {step} ps step, {found['tables'] * 1e12:.2f} ps with {MAX_STEP * 1e12:.2f} ps, "
+                f"with a {step} ps step, {found['reference'] * 1e12:.2f} ps with {MAX_STEP * 1e12:.2f} ps, "
                 f"moved {moved * 1e12:+.2f} ps")
     except (OSError, KeyError, ValueError, CharacteriseError, sequential.SequentialError, SimulationError) as error:
         print(f"stepcheck: {error}", file=sys.stderr)

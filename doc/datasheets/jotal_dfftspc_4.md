@@ -38,12 +38,12 @@ The corners are tt at 1.80 V and 25 C and ss at 1.60 V and 100 C. Every timing f
 
 | Corner | Arc | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| tt | CLK to Q | 0.5 | 243.3 | 245.7 | 42.1 | 19.3 |
-| tt | CLK to Q | 19.16 | 294.4 | 272.5 | 85.9 | 39.6 |
+| tt | CLK to Q | 0.5 | 243.3 | 245.7 | 42.2 | 19.4 |
+| tt | CLK to Q | 19.16 | 294.5 | 272.5 | 85.9 | 39.7 |
 | tt | CLK to Q | 400 | 1000.5 | 627.6 | 1008.2 | 437.7 |
-| ss | CLK to Q | 0.5 | 377.9 | 356.6 | 66.1 | 26.5 |
+| ss | CLK to Q | 0.5 | 377.9 | 356.6 | 66.2 | 26.5 |
 | ss | CLK to Q | 19.16 | 456.1 | 392.9 | 125.4 | 55.8 |
-| ss | CLK to Q | 400 | 1412.4 | 893.4 | 1300.9 | 640.7 |
+| ss | CLK to Q | 400 | 1412.3 | 893.5 | 1300.9 | 640.6 |
 
 Internal energy of each output edge at 0.05313 ns and 19.16 fF, less leakage and the energy that charges the load:
 
@@ -57,8 +57,8 @@ Internal energy of the input pins, with the output at rest:
 | Corner | Pin | Slew (ns) | Rise (fJ) | Fall (fJ) | Rise plus fall (fJ) |
 |---|---|---|---|---|---|
 | tt | CLK when !D | 0.01 | 74.2 | 61.7 | 135.9 |
-| tt | CLK when D | 0.01 | 22.9 | 25.9 | 48.9 |
-| tt | D | 0.01 | 11.1 | 25.9 | 37.0 |
+| tt | CLK when D | 0.01 | 23.0 | 25.9 | 48.9 |
+| tt | D | 0.01 | 11.1 | 26.0 | 37.0 |
 | ss | CLK when !D | 0.01 | 55.7 | 38.2 | 93.9 |
 | ss | CLK when D | 0.01 | 18.4 | 20.6 | 39.0 |
 | ss | D | 0.01 | 9.3 | 20.6 | 29.9 |
