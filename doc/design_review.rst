@@ -116,7 +116,7 @@ must follow when it is written.
      - The capture margin can be positive in a sample that does not capture. The storage node crosses VDD/2 3 ps before the pulse ends, the inverter it drives has not switched yet, the keeper restores the old value, and the bench prints +3 ps.
      - high
      - Every sample also reads Q and the storage node just before the next rising edge. If either is wrong, the figure is minus the window width whatever the crossing time.
-     - Built for jotal_dfftspc_4 in ``benches/margins.sp`` (Q and qb within 10% of VDD of the captured level). The nominal run with a 0.12 ns pulse in row R4 is such a case, and all 50 samples of the run of commit 257af6d captured.
+     - Built for jotal_dfftspc_4 in ``benches/margins.sp`` (Q and qb within 10% of VDD of the captured level). In the nominal run with a 0.12 ns pulse of row R4, Q was at the old level before the next edge and the figure is minus the window width. A run in which qb crosses inside the window and its keeper then restores the old value has not been produced, and all 50 samples of the run of commit 257af6d captured.
    * - S4
      - The retention bench never changes D, so some floating TSPC nodes are not exercised. After a 1 is captured with CLK held high, a D that stays at 1 keeps the input nFET holding the first-stage node low. If D falls after the hold time, that node floats. With a keeper that is missing or holds one level only, 10 pA on 2 fF over 50 us moves it by 0.25 V, and more when hot. Capturing 0 has the mirror case.
      - medium (needs a missing or one-sided keeper)
