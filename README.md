@@ -50,6 +50,7 @@ Other targets:
 | `make characterise` | runs our characteriser at tt and ss side by side on the netlists that `signoff extract` writes, with the midpoints of every grid |
 | `make interpolation` | compares OpenSTA's reading of each corner's Liberty with ngspice at the midpoints between grid points |
 | `make mismatch-study` | reads the margins samples of the last `signoff run signoff/jotal.toml` and writes each flop's least capture margin, pulse-width spread and failing samples to `build/mismatch.md` (`make mismatch-record` writes `doc/mismatch.md`) |
+| `make retention-study` | compares the retention bench's worst node in the 125 C runs of the last `signoff run signoff/jotal.toml` with the keeper's on-resistance times the leakage, and with a run without the keeper |
 | `make offset-study` | compares the guard_pair offset of the last `signoff run signoff/pcells.toml` with the hand estimate from the kit's mismatch model |
 | `make liberty`, `make verilog` | Liberty of each corner and Verilog models with specify delays from the tt Liberty |
 | `make sweep` | the PCell sweep layouts and their schematics, both from the parameter list in `jotal/sweep.py` |
