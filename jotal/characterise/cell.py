@@ -8,9 +8,6 @@ from jotal.checks import interpolation
 
 KINDS = {"combinational": combinational, "flop": sequential}
 PARTS = {"combinational": ("grid",), "flop": ("grid", "constraints", "midpoints")}
-# The constraint searches are the longest part of a corner. Every other part yields to them, so that on
-# fewer cores than parts the stage does not end with the searches running alone.
-YIELDING = 5                  # nice increment of the other parts
 
 
 def say(text):
@@ -36,8 +33,6 @@ def characterise_part(corner, cell, spec, netlist, settings, folder, part):
     in the same circuit would be simulated in every transient, and a flop beside jotal_inv_8 made the inverter's
     transients five times slower."""
     os.chdir(folder)
-    if part != "constraints":
-        os.nice(YIELDING)
     start = time.time()
     session = Session()
     session.command("set num_threads=1")
