@@ -123,7 +123,7 @@ about 19 and 17 minutes, so it is run by hand after a change to the searches or 
 
 The flop's clock-to-Q tables, input pins and midpoints run with a step limit of 2.99 ps, and jotal_inv_8's tables keep 0.99 ps. Q's fastest edge takes about 19 ps, while the inverter's smallest transitions are near 4 ps. A trial at both corners with 2.99 ps moved no value of the flop's tables, pins or midpoints by more than 0.17 ps (a fall transition of 20 ps, 0.8%) against the results of 0.99 ps, and no delay by more than 0.07 ps. The constraints do not use this step and came out the same. A trial of the inverter at 1.99 ps moved a fall transition of 4.1 ps by 0.2 ps (5%), so the inverter keeps 0.99 ps. Like 0.99 ps, 2.99 ps is no whole picosecond (B7).
 
-In `make characterise` at the commit that made the change, run under `taskset -c 2-7` beside other work, the flop's grid took 141 and 144 s and its midpoints 100 and 117 s at tt and ss, against 288, 281, 200 and 230 s with 0.99 ps in `make` at commit 3b05566 on eight cores. The eight parts of both corners took 1557 core-seconds together, against 2041.
+In `make characterise` at the commit that made the change, run under `taskset -c 2-7` beside other work, the flop's grid took 141 and 144 s and its midpoints 100 and 117 s at tt and ss, against 288, 281, 200 and 230 s with 0.99 ps in `make` at commit 3b05566 on eight cores. The eight parts of both corners took 1557 core-seconds together, against 2041. In CI's clean-clone run of commit 60d20a3 under `taskset -c 0,1`, the stage took 914 s, against 1102 s at commit 9a65b9e, which is still over the plan's 900 s.
 
 ### Counts and time
 
