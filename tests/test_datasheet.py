@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import KEPT_LOG, ROOT, signoff_run
 from jotal.views import benches, datasheet
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -15,15 +15,15 @@ TT = ROOT / "lib" / "jotal__tt_025C_1v80.lib"
 @pytest.fixture(scope="module")
 def record(tmp_path_factory):
     path = tmp_path_factory.mktemp("benches") / "benches.csv"
-    path.write_text(benches.record(SPEC / "values.csv", CONFIG))
+    spec = signoff_run(SPEC, ROOT / "build" / "tests" / "datasheet" / "spec")
+    path.write_text(benches.record(spec / "values.csv", CONFIG))
     return path
 
 
 @pytest.fixture
 def run(tmp_path):
     """A copy of the signoff run in tests/cases/datasheet/spec, to spoil."""
-    shutil.copytree(SPEC, tmp_path / "spec")
-    return tmp_path / "spec"
+    return signoff_run(SPEC, tmp_path / "spec")
 
 
 def spoil(path, old, new):
@@ -49,7 +49,7 @@ def liberty_row(table, slew_ns):
 
 def test_record_keeps_rows(record):
     lines = record.read_text().splitlines()
-    assert re.fullmatch(r"# Recorded from tests/cases/datasheet/spec/values.csv and the run logs of the flops, "
+    assert re.fullmatch(r"# Recorded from build/tests/datasheet/spec/values.csv and the run logs of the flops, "
                         r"clock_slew, energy and retention benches beside it, of signoff run "
                         r"tests/cases/datasheet/signoff.toml at commit [0-9a-f]{4,} on \d{4}-\d{2}-\d{2} "
                         r"by jotal/views/benches.py", lines[0])
@@ -60,7 +60,7 @@ def test_record_keeps_rows(record):
 def test_record_adds_the_echo_lines_of_each_run(record):
     lines = record.read_text().splitlines()
     added = [line for line in lines[1:] if re.match(r"\w+\.", line)]
-    echoes = [line for log in SPEC.glob("*/*/run.log") for line in log.read_text().splitlines()
+    echoes = [line for log in SPEC.glob(f"*/*/{KEPT_LOG}") for line in log.read_text().splitlines()
               if re.match(r"(dfftspc_4|dfxtp_4)_\w+ = ", line)]
     assert len(added) == len(echoes) == 76
     assert all(re.match(r"(flops|clock_slew|energy|retention)\.(dfftspc_4|dfxtp_4)_\w+,", line) for line in added)

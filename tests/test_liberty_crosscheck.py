@@ -7,6 +7,7 @@ import pytest
 
 from conftest import ROOT
 from jotal.views.benches import BenchesError, read_record
+from jotal.views.verilog import VerilogError, _block as block
 
 CELL = "jotal_dfftspc_4"
 LIBERTIES = {"tt": ROOT / "lib" / "jotal__tt_025C_1v80.lib", "ss": ROOT / "lib" / "jotal__ss_100C_1v60.lib"}
@@ -26,20 +27,6 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 
 
 # LIBERTY READING
-
-def block(text, head, where):
-    """Body of the first brace block that follows head."""
-    start = text.find(head)
-    if start < 0:
-        raise LookupError(f"{where}: no {head}")
-    opening = text.index("{", start)
-    depth = 0
-    for end in range(opening, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[opening + 1:end]
-    raise LookupError(f"{where}: {head} is not closed")
-
 
 def numbers(text):
     return [float(item) for item in text.split(",")]
@@ -254,7 +241,7 @@ def test_missing_table_fails(tmp_path, old, new, message):
     assert old in text
     path = tmp_path / "broken.lib"
     path.write_text(text.replace(old, new))
-    with pytest.raises(LookupError, match=re.escape(message)):
+    with pytest.raises((LookupError, VerilogError), match=re.escape(message)):
         liberty_ps("tt", "fall", path)
 
 

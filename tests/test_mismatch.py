@@ -8,14 +8,14 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import KEPT_LOG, ROOT
 from jotal.study import mismatch
 
 CASES = ROOT / "tests" / "cases" / "mismatch"
 FIXTURES = ROOT / "tests" / "fixtures" / "mismatch"
 REPORT = FIXTURES / "report.json"
 VALUES = FIXTURES / "values.csv"
-LOG = (FIXTURES / "tt_sample_27" / "run.log").read_text()
+LOG = (FIXTURES / "tt_sample_27" / KEPT_LOG).read_text()
 DECK = (FIXTURES / "tt_sample_27" / "run.sp").read_text()
 
 
@@ -181,8 +181,8 @@ def test_missing_log(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled_value.log", "line 14: '97.4o1' is not a number"),
-    ("unparsed_line.log", "line 22: cannot parse 'dfftspc_4_window_1_s_ps = 1491.92 ps'"),
+    ("garbled_value.txt", "line 14: '97.4o1' is not a number"),
+    ("unparsed_line.txt", "line 22: cannot parse 'dfftspc_4_window_1_s_ps = 1491.92 ps'"),
 ])
 def test_log_refused(tmp_path, capsys, case, message):
     report = write_run(tmp_path)

@@ -3,11 +3,16 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, signoff_run
 from jotal.study import retention
 
 CASES = ROOT / "tests" / "cases" / "retention"
 RUN = ROOT / "tests" / "fixtures" / "retention" / "ss_temp_125"
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    return signoff_run(RUN, tmp_path_factory.mktemp("retention") / "ss_temp_125")
 CDL = ROOT / "cells" / "jotal_dfftspc_4" / "jotal_dfftspc_4.cdl"
 
 
@@ -93,8 +98,8 @@ def test_schematic_keepers_are_its_keeper_devices(node, feedback, devices):
     assert all(f"{device.upper()}:keeper" in roles for device in devices)
 
 
-def test_extracted_keeper_of_x():
-    circuit = retention.read_bench(RUN).circuit
+def test_extracted_keeper_of_x(run_folder):
+    circuit = retention.read_bench(run_folder).circuit
     feedback, devices = retention.keeper(circuit, "x")
     assert (feedback, names(devices)) == ("xb", ["x0", "x32"])
     assert len(circuit.devices) == 33 and len(circuit.capacitors) == 108
@@ -223,8 +228,8 @@ def test_short_waveform_is_refused():
 
 # RUN FOLDER
 
-def test_run_folder():
-    bench = retention.read_bench(RUN)
+def test_run_folder(run_folder):
+    bench = retention.read_bench(run_folder)
     assert bench.signoff == pytest.approx(0.00375666)
     assert bench.tran == "tran 1n $&stopv 0 20n"
     assert bench.title == "run at ss, 1.6 V, 125 C"
@@ -233,7 +238,7 @@ def test_run_folder():
 
 def copy_run(tmp_path, change=None, drop=None):
     folder = tmp_path / "run"
-    shutil.copytree(RUN, folder)
+    signoff_run(RUN, folder)
     if drop:
         (folder / drop).unlink()
     if change:
@@ -270,8 +275,8 @@ def test_bench_control_measures_every_case_and_node():
                 assert f"meas tran {measure}_{case}_{node} " in control
 
 
-def test_single_copy():
-    bench = retention.read_bench(RUN)
+def test_single_copy(run_folder):
+    bench = retention.read_bench(run_folder)
     text = retention.only(bench.netlist, "111", "jotal_dfftspc_4_bare")
     assert re.findall(r"(?m)^x\d{3}\s.*$", text) == ["x111 ck1 d111 q111 0 0 vpwr vpwr jotal_dfftspc_4_bare"]
     assert re.findall(r"(?m)^c\d{3}\s.*$", text) == ["c111 q111 0 {cload}"]
@@ -291,8 +296,8 @@ def test_missing_measure_fails(tmp_path):
         retention.simulate(tmp_path, "missing_measure", (CASES / "missing_measure.sp").read_text())
 
 
-def test_held_state_at_ss_125(tmp_path):
-    bench = retention.read_bench(RUN)
+def test_held_state_at_ss_125(run_folder, tmp_path):
+    bench = retention.read_bench(run_folder)
     _, keepers = retention.keeper(bench.circuit, "x")
     retention.write_variants(bench, "x", keepers, tmp_path)
     operating = retention.run_probe(bench, "111", "x", keepers, 1.6, tmp_path)

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import json
 import math
 import re
 import shlex
@@ -8,6 +7,8 @@ import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from jotal.study import read_text, spec_check
 
 COMMAND = "python3 -m jotal.study.mismatch"
 SAMPLES = 50
@@ -62,10 +63,7 @@ class Flop:
 
 
 def _read(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MismatchError(f"{path}: cannot read ({error.strerror})") from None
+    return read_text(path, MismatchError)
 
 
 def _number(text, where):
@@ -78,16 +76,7 @@ def _number(text, where):
 
 def read_rows(report_path):
     """Rows of the spec check by name: the judged items, and the stretch rows from its notes."""
-    try:
-        report = json.loads(_read(report_path))
-    except json.JSONDecodeError as error:
-        raise MismatchError(f"{report_path}: not JSON ({error.msg} at line {error.lineno})") from None
-    checks = report.get("checks") if isinstance(report, dict) else None
-    if not isinstance(checks, dict):
-        raise MismatchError(f"{report_path}: no checks")
-    spec = checks.get("spec")
-    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
-        raise MismatchError(f"{report_path}: no spec check with items, so signoff did not judge the specification")
+    spec = spec_check(report_path, MismatchError)
     notes = spec.get("notes", [])
     if not isinstance(notes, list):
         raise MismatchError(f"{report_path}: the notes of the spec check are not a list")

@@ -1,11 +1,12 @@
 import argparse
-import json
 import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from jotal.study import read_text, spec_check
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 MATCHING = f"sw_mm_vth0_{DEVICE}"
@@ -60,10 +61,7 @@ def models_folder():
 
 
 def _read(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise OffsetError(f"{path}: cannot read ({error.strerror})") from None
+    return read_text(path, OffsetError)
 
 
 def _statements(text):
@@ -145,17 +143,7 @@ def estimate(folder=None, width=WIDTH, length=LENGTH, fingers=FINGERS):
 
 def measured(report_path, row=ROW):
     """The row's mean and 3 sigma, from the two ends (mean -/+ 3 sigma) that signoff judges."""
-    text = _read(report_path)
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise OffsetError(f"{report_path}: not JSON ({error.msg} at line {error.lineno})") from None
-    checks = report.get("checks") if isinstance(report, dict) else None
-    if not isinstance(checks, dict):
-        raise OffsetError(f"{report_path}: no checks")
-    spec = checks.get("spec")
-    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
-        raise OffsetError(f"{report_path}: no spec check with items, so signoff did not judge the specification")
+    spec = spec_check(report_path, OffsetError)
     items = [item for item in spec["items"] if isinstance(item, dict) and item.get("name") == row]
     if not items:
         raise OffsetError(f"{report_path}: the spec check has no row {row}")

@@ -8,6 +8,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from jotal.study import read_text
+
 CELL = "jotal_dfftspc_4"
 FIGURE = "dfftspc_4_droop_pct"
 CASES = ("100", "110", "101", "111", "000", "010", "001", "011")   # clock level, stored value, D moved
@@ -316,10 +318,7 @@ class Bench:
 
 
 def read(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read ({error.strerror})") from None
+    return read_text(path, StudyError)
 
 
 def read_bench(folder):
