@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jotal.characterise.__main__ import corner_of, read_toml  # noqa: E402
-from jotal.characterise.combinational import full_ramp  # noqa: E402
+from jotal.characterise.combinational import CharacteriseError, full_ramp  # noqa: E402
 from jotal.characterise.ngspice import Session  # noqa: E402
 from jotal.characterise.search import Outcome, constraint, pass_fail  # noqa: E402
 from jotal.characterise.waveform import MeasureError, crossing, edge  # noqa: E402
@@ -28,6 +28,7 @@ from jotal.characterise.waveform import MeasureError, crossing, edge  # noqa: E4
 CELL = "jotal_dfftspc_4"
 KIT = "sky130_fd_sc_hd__dfxtp_4"
 PORTS = {CELL: ["CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"],
+         "jotal_dffpl_4": ["CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"],
          KIT: ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]}
 SLEW = 0.1                    # ns, clock and data
 LOAD = 0.020                  # pF
@@ -215,7 +216,7 @@ def kit_subckt(path):
 def circuit(corner, netlist, kit, cells):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     values = {"vdd": corner["vdd"], "cr": 1e-10, "dr": 1e-10}
-    lines = [f"* {CELL} sizing study, corner {corner['name']}",
+    lines = [f"* {cells[0]} sizing study, corner {corner['name']}",
              f".lib {pdk}/libs.tech/combined/sky130.lib.spice {corner['process']}", f".include {netlist}"]
     if KIT in cells:
         lines.append(f".include {kit}")
@@ -228,10 +229,11 @@ def circuit(corner, netlist, kit, cells):
     return lines + [".end"]
 
 
-def main(argv=None):
+def arguments(cell):
+    """Options shared by the sizing studies of our flops."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    parser = argparse.ArgumentParser(description="Sizing study of jotal_dfftspc_4")
-    parser.add_argument("--netlist", default=str(ROOT / "cells" / CELL / f"{CELL}.cdl"))
+    parser = argparse.ArgumentParser(description=f"Sizing study of {cell}")
+    parser.add_argument("--netlist", default=str(ROOT / "cells" / cell / f"{cell}.cdl"))
     parser.add_argument("--kit-netlist", default=str(pdk / "libs.ref" / "sky130_fd_sc_hd" / "spice"
                                                      / "sky130_fd_sc_hd.spice"))
     parser.add_argument("--w", action="append", default=[], help="DEVICE=W in um")
@@ -239,35 +241,54 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--no-kit", action="store_true", help="leave dfxtp_4 out")
     parser.add_argument("--max-step", type=float, default=1.0, help="largest time step in ps")
-    args = parser.parse_args(argv)
+    return parser
 
+
+def prepare(args, cell, with_kit):
+    """Settings, corner, cells, trial netlist and kit netlist of a study; exits on a bad option."""
     try:
         widths = dict(item.split("=") for item in args.w)
         lengths = dict(item.split("=") for item in args.l)
         settings = read_toml(ROOT / "characterise" / "settings.toml")
         corner = corner_of(args.corner)
-        cells = (CELL,) if args.no_kit else (CELL, KIT)
+        cells = (cell, KIT) if with_kit else (cell,)
         netlist = trial(args.netlist, widths, lengths)
-        kit = kit_subckt(args.kit_netlist) if KIT in cells else None
-    except (StudyError, ValueError, OSError) as error:
-        sys.exit(f"dfftspc_4_sizing: {error}")
+        kit = kit_subckt(args.kit_netlist) if with_kit else None
+    except (StudyError, CharacteriseError, ValueError, OSError) as error:
+        sys.exit(f"{cell.removeprefix('jotal_')}_sizing: {error}")
+    return settings, corner, cells, netlist, kit
 
+
+def open_bench(corner, netlist, kit, cells, settings, max_step_ps, cell):
+    """A one-thread ngspice session of the study's cells in a folder of its own."""
     os.environ["OMP_NUM_THREADS"] = "1"
-    os.chdir(tempfile.mkdtemp(prefix="dfftspc_4_sizing_"))
-    begin = time.time()
+    os.chdir(tempfile.mkdtemp(prefix=f"{cell.removeprefix('jotal_')}_sizing_"))
     session = Session()
     session.command("set num_threads=1")
     session.circuit(circuit(corner, netlist, kit, cells))
-    bench = Bench(session, corner, settings, args.max_step * PS)
+    return session, Bench(session, corner, settings, max_step_ps * PS)
 
-    print(f"{Path(args.netlist).name}, corner {corner['name']}, slews {SLEW} ns, load {LOAD * 1000:.0f} fF")
+
+def print_figures(bench, cells):
+    """Clock-to-Q, setup, hold, D-to-Q and shift margin of the first cell, beside the kit's where it is run."""
     figures = {cell: bench.figures(cell) for cell in cells}
+    ours = cells[0]
     for name in ("cq_rise", "cq_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "d_to_q",
                  "shift_margin"):
         kit_value = f"   kit {figures[KIT][name] / PS:8.1f} ps" if KIT in figures else ""
-        print(f"{name:14s} {figures[CELL][name] / PS:8.1f} ps{kit_value}")
+        print(f"{name:14s} {figures[ours][name] / PS:8.1f} ps{kit_value}")
     if KIT in figures:
-        print(f"d_to_q_ratio   {figures[CELL]['d_to_q'] / figures[KIT]['d_to_q']:.3f}")
+        print(f"d_to_q_ratio   {figures[ours]['d_to_q'] / figures[KIT]['d_to_q']:.3f}")
+
+
+def main(argv=None):
+    args = arguments(CELL).parse_args(argv)
+    settings, corner, cells, netlist, kit = prepare(args, CELL, not args.no_kit)
+
+    session, bench = open_bench(corner, netlist, kit, cells, settings, args.max_step, CELL)
+    begin = time.time()
+    print(f"{Path(args.netlist).name}, corner {corner['name']}, slews {SLEW} ns, load {LOAD * 1000:g} fF")
+    print_figures(bench, cells)
     path = bench.slow_path()
     print("slow path, Q falling, 50% crossings after CLK: "
           + ", ".join(f"{name} {value / PS:.1f} ps" for name, value in path.items()))
