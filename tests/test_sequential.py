@@ -28,22 +28,22 @@ VDD = 1.8
 # a given time before it. Clock-to-Q is read with .meas, and setup is where clock-to-Q has grown by 10%
 # over a run with D settled 2.5 ns early, found between five runs 1% apart round the Liberty's value.
 
-def liberty_table(pin, timing_type, table):
-    """Values and indices of one table of the flop's Liberty, from the built library."""
-    assert LIBERTY.is_file(), f"no {LIBERTY}; run make characterise liberty"
-    text = LIBERTY.read_text()
-    assert f'cell ("{CELL}")' in text, f"{CELL} is not in {LIBERTY}; run make characterise liberty"
-    body = _block(text, f'cell ("{CELL}")', LIBERTY)
-    body = _block(body, f'pin ("{pin}")', LIBERTY)
+def liberty_table(pin, timing_type, table, cell=CELL, path=LIBERTY):
+    """Values and indices of one table of a flop's Liberty, from the built library."""
+    assert path.is_file(), f"no {path}; run make characterise liberty"
+    text = path.read_text()
+    assert f'cell ("{cell}")' in text, f"{cell} is not in {path}; run make characterise liberty"
+    body = _block(text, f'cell ("{cell}")', path)
+    body = _block(body, f'pin ("{pin}")', path)
     for timing in re.finditer(r"timing \(\)", body):
-        group = _block(body[timing.start():], "timing ()", LIBERTY)
+        group = _block(body[timing.start():], "timing ()", path)
         if f'timing_type : "{timing_type}"' in group:
-            block = _block(group, f"{table} (", LIBERTY)
+            block = _block(group, f"{table} (", path)
             index_1 = [float(item) for item in re.search(r'index_1 \("([^"]*)"\)', block)[1].split(",")]
             index_2 = [float(item) for item in re.search(r'index_2 \("([^"]*)"\)', block)[1].split(",")]
             rows = re.findall(r'"([^"]*)"', block[block.index("values"):])
             return [[float(item) for item in row.split(",")] for row in rows], index_1, index_2
-    raise AssertionError(f"no {timing_type} timing on {pin}")
+    raise AssertionError(f"no {timing_type} {table} on {pin} of {cell}")
 
 
 def plain_deck(folder, runs):

@@ -18,6 +18,7 @@ SENTENCES = {
     "jotal_inv_8": "Inverter, drive 8.",
     "jotal_tap": "Well tap, no logic.",
     "jotal_dfftspc_4": "Rising-edge D flip-flop, true single-phase clock, drive 4.",
+    "jotal_dffpl_4": "Rising-edge D flip-flop, pulsed latch, drive 4.",
 }
 
 
