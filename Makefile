@@ -1,14 +1,14 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-CELLS := jotal_inv_8 jotal_tap jotal_dfftspc_4
+CELLS := jotal_inv_8 jotal_tap jotal_dfftspc_4 jotal_dffpl_4
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/jotal_site.lef
 SOURCES := $(wildcard jotal/*.py jotal/pcells/*.py) tech/jotal.toml
 
 WELLTAP := jotal_tap
 LOGIC := jotal_inv_8
-SEQUENTIAL := jotal_dfftspc_4
+SEQUENTIAL := jotal_dfftspc_4 jotal_dffpl_4
 CHARACTERISED := $(LOGIC) $(SEQUENTIAL)
 LIBS := build/lib/jotal__tt_025C_1v80.lib build/lib/jotal__ss_100C_1v60.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)

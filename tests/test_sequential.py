@@ -234,6 +234,17 @@ def test_missing_flop_netlist_fails(tmp_path):
     assert f"no extracted netlist {tmp_path}/{CELL}.spice" in result.stderr
 
 
+def test_settle_and_low_phase_follow_the_cell():
+    corner = {"vdd": VDD}
+    spec = {"clock": "CLK", "data": "D", "output": "Q"}
+    default = sequential.Flop(None, corner, CELL, spec, SETTINGS)
+    slow = sequential.Flop(None, corner, CELL, {**spec, "settle_ns": 1.0, "low_ns": 0.6}, SETTINGS)
+    assert default.high(10 * PS, 0.0) == pytest.approx(10 * PS + sequential.SETTLE)
+    assert default.low(10 * PS) == pytest.approx(10 * PS + sequential.LOW)
+    assert slow.high(10 * PS, 0.0) == pytest.approx(1010 * PS)
+    assert slow.low(10 * PS) == pytest.approx(610 * PS)
+
+
 def test_plan_refuses_too_many_edges():
     with pytest.raises(SequentialError, match="does not fit the fixture"):
         sequential.Plan(1e-11, 1e-11, tuple(range(1, 7)), (), 1e-8)

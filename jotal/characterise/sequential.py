@@ -9,9 +9,9 @@ from jotal.characterise.search import Outcome, SearchError, constraint, pass_fai
 from jotal.characterise.waveform import MeasureError, edge, integral
 
 START = 20e-12                # s between the operating point and the first ramp
-SETTLE = 0.5e-9               # s after a clock ramp for Q and the inner nodes at no load
+SETTLE = 0.5e-9               # s after a clock ramp for Q and the inner nodes at no load; settle_ns of a cell
 LOAD_TIME = 16e-9             # s a pF for Q to settle at its load
-LOW = 0.3e-9                  # s after a falling clock ramp for the precharge
+LOW = 0.3e-9                  # s after a falling clock ramp for the precharge; low_ns of a cell
 # The flop's tables and midpoints run with a longer step limit than the inverter's 0.99 ps, because Q's
 # fastest edge takes about 19 ps. Against 0.99 ps no value of either corner moved by more than 0.17 ps
 # (0.8% of a fall transition), and the two parts took half the time. Like 0.99, it is no whole picosecond.
@@ -176,6 +176,9 @@ class Flop:
         self.max_step = max_step
         self.store = store
         self.net = names(cell, spec)
+        # A pulsed latch answers the clock later and must let its pulse chain recover in the low phase
+        self.settle = spec.get("settle_ns", SETTLE * 1e9) * 1e-9
+        self.rest = spec.get("low_ns", LOW * 1e9) * 1e-9
 
     def nodesets(self, state):
         """Nodeset parameters of the state nodes in a state of CLK, D and Q."""
@@ -188,10 +191,10 @@ class Flop:
 
     def high(self, clock_ramp, load):
         """Clock high phase, 50% to 50%, in which Q settles at this load."""
-        return clock_ramp + SETTLE + load * LOAD_TIME
+        return clock_ramp + self.settle + load * LOAD_TIME
 
     def low(self, clock_ramp, data_ramp=0.0):
-        return clock_ramp + LOW + data_ramp
+        return clock_ramp + self.rest + data_ramp
 
     def run(self, plan, old, q0, load, probes=(), max_step=None):
         """One transient of plan with D resting at old and Q at q0; waves by name."""
@@ -244,7 +247,7 @@ class Flop:
             first = -edges[0][0] if edges else 0.0
             if low is not None and first < before + clock_ramp / 2 + data_ramp / 2 + SETTLED * 0.999:
                 raise SequentialError("a low-phase search needs D settled before the clock falls")
-            store = max(self.high(clock_ramp, load) + before, first + data_ramp / 2 + clock_ramp / 2 + SETTLE)
+            store = max(self.high(clock_ramp, load) + before, first + data_ramp / 2 + clock_ramp / 2 + self.settle)
             clock = [-store, -before]
         lead = max([clock_ramp / 2 - min(clock, default=0.0)] + [data_ramp / 2 - offset for offset, _ in edges])
         capture = START + lead
@@ -268,7 +271,7 @@ class Flop:
         first = START + clock_ramp / 2
         fall = first + high
         second = fall + self.low(clock_ramp, data_ramp + SETTLED)
-        data = fall + clock_ramp / 2 + LOW / 2 + data_ramp / 2
+        data = fall + clock_ramp / 2 + self.rest / 2 + data_ramp / 2
         plan = Plan(clock_ramp, data_ramp, (first, fall, second), ((data, 0),), second + high - clock_ramp / 2)
         time, waves = self.run(plan, 1, 0, load)
         q, current = waves["output"], waves["current"]
@@ -366,7 +369,7 @@ class Flop:
     def data_energy(self, slew, leaks):
         """Energy and charge of a D pulse with the clock low and Q at 0."""
         data_ramp = self.ramp(slew)
-        span = data_ramp + SETTLE
+        span = data_ramp + self.settle
         rise = START + data_ramp / 2
         fall = rise + span
         end = fall + span

@@ -1,6 +1,6 @@
 # Jotal
 
-Jotal is a SKY130 standard-cell library of 16-track cells (5.44 um high, on a 0.46 um site) built from our own device PCells. Its central cells are fast capture registers for sensor readout, a TSPC flip-flop and a pulsed latch at drive 4, with an inverter and a well tap beside them. The inverter, the tap and the TSPC flip-flop (jotal_dfftspc_4) are built now, and the pulsed latch is on the pending list. Every cell is generated from Python with klayout.db, checked by `signoff`, and characterised by our own ngspice runs on the extracted netlist.
+Jotal is a SKY130 standard-cell library of 16-track cells (5.44 um high, on a 0.46 um site) built from our own device PCells. Its central cells are fast capture registers for sensor readout, a TSPC flip-flop and a pulsed latch at drive 4, with an inverter and a well tap beside them. The inverter, the tap, the TSPC flip-flop (jotal_dfftspc_4) and the pulsed latch (jotal_dffpl_4) are built now. Every cell is generated from Python with klayout.db, checked by `signoff`, and characterised by our own ngspice runs on the extracted netlist.
 
 ## Getting started
 
@@ -38,7 +38,7 @@ The kit is sky130A under `$PDK_ROOT`. Every package named in the requirements is
 | `cells/NAME/` | the schematic (`NAME.cdl`) and layout source (`layout.py`) of each cell |
 | `lef/`, `lib/`, `verilog/` | committed views, each generated and marked so in its first line |
 | `characterise/settings.toml` | thresholds, grids and search settings of the characteriser |
-| `benches/` | signoff benches (flip-flop timing, retention, clock slew, mismatch margins and energy beside the kit's dfxtp_4, drivers beside the kit, the tap's rail current, the guard_pair offset) and the flip-flop's sizing study |
+| `benches/` | signoff benches (flip-flop timing, retention, clock slew, mismatch margins and energy beside the kit's dfxtp_4, drivers beside the kit, the tap's rail current, the guard_pair offset) and the sizing studies of both flip-flops |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `doc/` | design notes, the contact rules and the design review table |
 | `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere |
