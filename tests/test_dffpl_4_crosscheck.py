@@ -18,7 +18,7 @@ KEPT = 0.10                   # share of VDD that Q may leave the captured rail
 # The hold must lie within this of the Liberty's value. The two D edges' holds at the point checked
 # lie over 50 ps apart, and the smaller is over 100 ps, so a swapped edge or a factor of 2 falls outside.
 BRACKET = 5 * PS
-CLOCK_TOLERANCE = 0.02        # clock-to-Q against the table; the two edges must lie farther apart than twice this
+CLOCK_TOLERANCE = 0.01        # clock-to-Q against the table; the two edges must lie farther apart than twice this
 
 
 # SECOND SIMULATION

@@ -19,7 +19,7 @@ module jotal_dffpl_4 (CLK, D, Q, VGND, VNB, VPB, VPWR);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.371378, 0.348528);
-    $setuphold(posedge CLK, D, -0.0901753, 0.245);
+    (posedge CLK => (Q +: D)) = (0.350563, 0.34796);
+    $setuphold(posedge CLK, D, -0.0906353, 0.244);
   endspecify
 endmodule

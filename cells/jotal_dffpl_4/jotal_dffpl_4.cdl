@@ -33,7 +33,7 @@ XDBN dd da VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
 XDBP dd da VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.18
 * TRANSMISSION GATE
 XTN m p dd VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XTP m pb dd VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XTP m pb dd VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * LATCH
 XMN mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
