@@ -38,7 +38,7 @@ Findings on the plan
      - With the pulse chain shortened, the storage node never crosses VDD/2. The measure returns nothing and voids the run, and unlabelled inner nets cannot be probed in a layout fault. A crash does not count as a catch.
      - high
      - Every figure has a value in every run, and a failed capture prints minus the window width. P, its complement, the delayed D, the internal clock and the storage nodes are labelled in the top cell.
-     - Partly built. The margins bench prints minus the window width for a failed capture of jotal_dfftspc_4, and minus the CLK width where the internal clock never rises. Nominal runs of ``signoff sim signoff/jotal.toml margins --corner tt --samples 0`` with ``--at dfftspc_4_min_high_100ps=0.06e-9`` and ``0.12e-9`` printed -60 and -111.6 ps, and neither run was void. ``tests/test_bench_decks.py`` repeats both and a capturing run at 0.15 ns. The shortened pulse chain [[fault]], which must fail spec:dffpl_4_capture_margin, waits for jotal_dffpl_4.
+     - Partly built. The margins bench prints minus the window width for a failed capture of jotal_dfftspc_4, and minus the CLK width where the internal clock never rises. Nominal runs of ``signoff sim signoff/jotal.toml margins --corner tt --samples 0`` with ``--at dfftspc_4_min_high_100ps=0.06e-9`` and ``0.12e-9`` printed -60 and -111.6 ps, and neither run was void. ``tests/test_bench_decks.py`` repeats both and a capturing run at 0.15 ns. jotal_dffpl_4 carries li1 labels on ckb, ck, ckd, p, pb, dd, m and mb in its top cell, and ``signoff extract`` keeps each of them as a net name. The shortened pulse chain [[fault]], which must fail spec:dffpl_4_capture_margin, waits for the margins bench's lines for jotal_dffpl_4.
    * - R5
      - ``tapcell -distance 28`` placed taps 55.7 um apart inside rows and none in the first 27.6 um of a row, so Magic reports LU.2 and LU.3 in the routed block.
      - high
@@ -48,7 +48,7 @@ Findings on the plan
      - A flop as wide as dfxtp_4 takes 19 sites, which is 47.5456 um2 and above the stated 47.5 um2. A flop with reset, keepers and a clock buffer does not fit in 19 sites with one device row.
      - medium
      - The limit is 47.6 um2 (19 sites). Flops use two device rows per well, and a floorplan is drawn before the layout.
-     - Partly built. The template check refuses a flop wider than 19 sites (``tests/test_template.py``), and jotal_dfftspc_4 is drawn in 19 sites with two device rows in each half. Its spec row stays pending with a 'tool:' reason, because signoff measures the row's figure over the whole layout rather than the outline.
+     - Partly built. The template check refuses a flop wider than 19 sites (``tests/test_template.py``), and jotal_dfftspc_4 and jotal_dffpl_4 are drawn in 19 sites with two device rows in each half. Their spec rows stay pending with a 'tool:' reason, because signoff measures the row's figure over the whole layout rather than the outline.
    * - R7
      - A passing removal leaves Q at its reset value. There is no clock-to-Q to push out, so the search has nothing to measure on its passing side.
      - high
@@ -63,7 +63,7 @@ Findings on the plan
      - A trial pulsed latch with a three-inverter chain gave a 164 ps pulse, a hold near 210 ps and a least clock-to-Q near 197 ps, which is a shift margin of about -13 ps. A clock slew of 1.5 ns cut the pulse by 40%.
      - high
      - D is delayed by at least 30 ps inside the cell with long-L devices. The pulse width lies between the write time plus spread and the next cell's write and output time plus the D delay. The margins bench runs at both clock slews.
-     - Not built yet. flops.dffpl_4_shift_margin and the margins rows.
+     - Partly built. jotal_dffpl_4 delays D by two long-L inverters (92 and 121 ps at tt in the extracted cell), and the design note budgets the pulse between both bounds at tt and ss and at both clock slews, from ``benches/dffpl_4_sizing.py`` at commit a31838e. The extracted cell's pulse was 179 to 184 ps at tt with both clock slews, and in 50 samples it outlasted the write time by at least 47.8 ps at tt and 54.7 ps at ss. The rows flops.dffpl_4_shift_margin and the margins rows wait for the benches' lines for the cell.
    * - R10
      - Plain bisection for setup, hold, recovery and removal takes about 1,900 transients a corner, or 27 minutes against a budget of 15.
      - medium
@@ -106,12 +106,12 @@ must follow when it is written.
      - Hold taken from clock-to-Q push-out misses the real hold failure of jotal_dffpl_4. In the trial (hold near 210 ps, clock-to-Q 197 ps), with Q at 0, D at 1 at the edge and D back to 0 at 180 ps, Q rises on time at 197 ps and then falls again because the latch is still open. The search accepts 180 ps, and shift_margin reads at least +17 ps where it is really -13 ps. The worse shift-register race, with D equal to Q at the edge and changing afterwards, gives no clock-to-Q at all.
      - high
      - A hold point passes only if Q also keeps the captured value until the next rising edge. The search includes D equal to the old Q before the edge, and the largest hold is kept. This applies to the characteriser and to the flops bench.
-     - Built for jotal_dfftspc_4 and for dfxtp_4 beside it, in the characteriser and in searches 2 and 3 of ``benches/flops.sp``. In ``signoff run signoff/jotal.toml --only spec`` on the benches of commit 257af6d, the rising-D hold was 148.3 ps at tt and 226.1 ps at ss, and the shift margin 116.7 and 158.7 ps.
+     - Built for jotal_dfftspc_4 and for dfxtp_4 beside it, in the characteriser and in searches 2 and 3 of ``benches/flops.sp``. In ``signoff run signoff/jotal.toml --only spec`` on the benches of commit 257af6d, the rising-D hold was 148.3 ps at tt and 226.1 ps at ss, and the shift margin 116.7 and 158.7 ps. The characteriser applies the same rule to jotal_dffpl_4, whose Liberty holds at commit a31838e with 0.01 ns slews are 244.0 and 237.0 ps at tt and 364.6 and 343.0 ps at ss (D rising and falling). ``tests/test_dffpl_4_crosscheck.py`` brackets one hold of each D edge within 5 ps in a plain ngspice deck with both the moving and the steady D. The flops bench's lines for the cell come with its benches.
    * - S2
      - The race margin of jotal_dffpl_4 has no mismatch allowance and no mismatch test. A nominal +17 ps against a sigma of 8 ps on a 164 ps pulse (5% spread) is about 2 sigma. About 2% of stages would race, which is one stage in a 50-stage register. Only the lower pulse bound includes spread, and the margins bench favours a long pulse.
      - high
      - The upper pulse bound includes the mismatch spread. The margins bench simulates two chained jotal_dffpl_4 cells with independent mismatch, and a binding row in the project's own configuration requires a positive race margin in all 50 samples.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Partly built. The pulse budget in the design note of jotal_dffpl_4 takes three sigma of the pulse width and of the write time, over 50 samples, off the upper bound and adds them to the lower one. The chained margins bench and its row are listed in ``signoff/pending``.
    * - S3
      - The capture margin can be positive in a sample that does not capture. The storage node crosses VDD/2 3 ps before the pulse ends, the inverter it drives has not switched yet, the keeper restores the old value, and the bench prints +3 ps.
      - high
