@@ -60,7 +60,7 @@ corner.
 
 ## Flip-flops
 
-A rising-edge flip-flop (jotal_dfftspc_4) gets its CLK to Q tables on the same slew and load grid
+A rising-edge flip-flop (jotal_dfftspc_4, jotal_dffpl_4) gets its CLK to Q tables on the same slew and load grid
 as the combinational cells, with midpoints for the interpolation check, and its constraints on a
 3 by 3 grid of clock and data slew (0.01, 0.5 and 1.5 ns) with 4 fF on Q.
 
@@ -85,6 +85,13 @@ ps that signoff's arcs check, whose clock stays high for 2 ns, found still faili
 | CLK and D energy | a clock pulse with D and Q at rest, for each level of D, and a D pulse with CLK low, at the three constraint slews |
 | capacitance | charge over swing of CLK and D at 0.01 ns |
 | leakage | the operating point of each of the eight states of CLK, D and Q |
+
+jotal_dffpl_4 is characterised the same way, with its storage nodes and pulse nets (m, mb, p, pb, dd) as
+`state_nodes`. Its entry also sets `settle_ns = 1.0` and `low_ns = 0.6`, which replace the 0.5 ns that
+Q is given to settle after a clock ramp and the 0.3 ns of a low phase. Its clock-to-Q at ss with no
+load is about 0.57 ns, and its pulse chain needs about 0.4 ns after a falling clock before the next
+rising edge makes a pulse. With the defaults, the first run stopped at the first ss grid point because
+Q had not risen within the high phase.
 
 The clock's energy carries a `when` for each level of D, because while D is 0 the precharged node
 discharges on every rising edge (136 fJ a cycle at tt and 0.01 ns, against 49 fJ with D at 1).
@@ -127,9 +134,9 @@ In `make characterise` at the commit that made the change, run under `taskset -c
 
 ### Counts and time
 
-Each corner runs four ngspice processes: jotal_inv_8 whole, and the flop's grid, constraint searches
-and midpoints apart. `make characterise` starts both corners side by side with four processes each
-(`CHARACTERISE_JOBS`). In a single process the flop alone would take 14 minutes at tt and 16 at ss,
+Each corner has an ngspice process for every part: jotal_inv_8 whole, and each flop's grid, constraint
+searches and midpoints apart, seven parts in all. `make characterise` starts both corners side by side
+with four processes each (`CHARACTERISE_JOBS`). In a single process the flop alone would take 14 minutes at tt and 16 at ss,
 the sum of its parts below, which is why the parts are split.
 
 The figures below are from `python3 -m jotal.characterise CORNER jotal_dfftspc_4 --jobs 2`, one corner
