@@ -58,9 +58,10 @@ class Builder:
         if net:
             self.nets.append((layer, net, db.Box(left, bottom, right, top)))
 
-    def gate_contact(self, net, x, y, wide=False):
+    def gate_contact(self, net, x, y, wide=False, across=None):
         """Poly licon centred at (x, y) with its poly pad, npc and li1 pad. The pad encloses the
-        licon by licon.8a above and below, or at its sides when wide."""
+        licon by licon.8a above and below, or at its sides when wide. The li1 pad runs across
+        (sideways) when wide, unless across says otherwise."""
         t = self.t
         half = t["licon.1"] // 2
         side, end = (t["licon.8a"], t["licon.8"]) if wide else (t["licon.8"], t["licon.8a"])
@@ -68,7 +69,7 @@ class Builder:
         self.box("poly", x - half - side, y - half - end, x + half + side, y + half + end, net)
         self.box("npc", x - half - t["licon.15"], y - half - t["licon.15"],
                  x + half + t["licon.15"], y + half + t["licon.15"])
-        if wide:
+        if wide if across is None else across:
             self.box("li1", x - half - t["li.5"], y - half, x + half + t["li.5"], y + half, net)
         else:
             self.box("li1", x - half, y - half - t["li.5"], x + half, y + half + t["li.5"], net)

@@ -4,6 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from jotal.cellbuild import Builder, Island
+from jotal.tech import tech
 
 NAME = "jotal_dffpl_4"
 SITES = 19
@@ -11,7 +12,7 @@ ROWS = {"A": 325, "B": 2250, "C": 2900, "D": 5010}     # bottom of A and C, top 
 N, P = "nfet_01v8", "pfet_01v8"
 BAND = 2525                   # licon centre of the gate contacts between rows B and C
 LANE = (2440, 2610)           # li1 lane of the band, level with those licons
-HALF = 85                     # half a licon, mcon or minimum li1 width
+HALF = tech()["li.1"] // 2     # half the narrowest li1, licon and mcon
 
 
 # HELPERS
@@ -42,14 +43,8 @@ def strap(b, net, low, high, index):
 
 
 def contact(b, net, x, y, across=True):
-    """Poly licon with a poly pad along the gate and an li1 pad across it (or along it)."""
-    b.box("licon1", x - 85, y - 85, x + 85, y + 85)
-    b.box("poly", x - 135, y - 165, x + 135, y + 165, net)
-    b.box("npc", x - 185, y - 185, x + 185, y + 185)
-    if across:
-        b.box("li1", x - 165, y - 85, x + 165, y + 85, net)
-    else:
-        b.box("li1", x - 85, y - 165, x + 85, y + 165, net)
+    """Poly licon with its pad along the gate and an li1 pad across the gate, or along it."""
+    b.gate_contact(net, x, y, across=across)
 
 
 def join_gates(b, low, high):

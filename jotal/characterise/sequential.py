@@ -9,9 +9,9 @@ from jotal.characterise.search import Outcome, SearchError, constraint, pass_fai
 from jotal.characterise.waveform import MeasureError, edge, integral
 
 START = 20e-12                # s between the operating point and the first ramp
-SETTLE = 0.5e-9               # s after a clock ramp for Q and the inner nodes at no load; settle_ns of a cell
+SETTLE = 0.5e-9               # s after a clock ramp for Q and the inner nodes at no load, unless a cell sets settle_ns
 LOAD_TIME = 16e-9             # s a pF for Q to settle at its load
-LOW = 0.3e-9                  # s after a falling clock ramp for the precharge; low_ns of a cell
+LOW = 0.3e-9                  # s after a falling clock ramp for the precharge, unless a cell sets low_ns
 # The flop's tables and midpoints run with a longer step limit than the inverter's 0.99 ps, because Q's
 # fastest edge takes about 19 ps. Against 0.99 ps no value of either corner moved by more than 0.17 ps
 # (0.8% of a fall transition), and the two parts took half the time. Like 0.99, it is no whole picosecond.
