@@ -34,7 +34,7 @@ def probes():
 
 def pulse(bench, clock_slew, old, new):
     """Times of one capture at the measured edge, in s after CLK's 50% point: the pulse's rise and fall at
-    VDD/2, the lowest level of pb, the D delay, and the crossings of m and mb."""
+    VDD/2, the crossings of the clock nets, m, mb and Q, and the extremes of pb and p as shares of VDD."""
     nodes = probes()
     capture, when = bench.run(CELL, clock_slew, old, new, 0.8e-9, probes=list(nodes.values()))
     vdd, t = bench.corner["vdd"], capture.time
@@ -56,7 +56,7 @@ def pulse(bench, clock_slew, old, new):
 
 
 def d_delay(bench):
-    """50% delay from D to db for both edges of D, with the clock held low."""
+    """50% delay from D to dd for both edges of D, which moves in the low phase before the measured edge."""
     nodes = probes()
     result = {}
     for new in (1, 0):
@@ -76,6 +76,7 @@ def sample(job):
     session = Session()
     session.command("set num_threads=1")
     session.command(f"setseed {seed}")
+    # Mismatch comes from the kit's _mm section of the same process
     lines = circuit(corner, netlist, None, (CELL,))
     lines[1] = lines[1].rstrip() + "_mm"
     session.circuit(lines)

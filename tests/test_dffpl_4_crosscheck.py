@@ -16,7 +16,8 @@ SEARCH_LOAD = 0.004           # pF, the load of the characteriser's constraint s
 PUSH_OUT = 1.10
 KEPT = 0.10                   # share of VDD that Q may leave the captured rail
 # The hold must lie within this of the Liberty's value. The two D edges' holds at the point checked
-# lie over 50 ps apart, and the smaller is over 100 ps, so a swapped edge or a factor of 2 falls outside.
+# must lie more than twice this apart and the larger more than four times this, so that a swapped
+# edge or a factor of 2 falls outside.
 BRACKET = 5 * PS
 CLOCK_TOLERANCE = 0.01        # clock-to-Q against the table; the two edges must lie farther apart than twice this
 
