@@ -175,6 +175,8 @@ class Builder:
 
     def write(self, path, npc="merge"):
         """Check for shorts, tidy npc (merge_npc or close_npc) and nwell, and write the GDS."""
+        if npc not in ("merge", "close"):
+            raise ValueError(f"npc must be merge or close, not {npc}")
         problems = self.shorts()
         if problems:
             raise SystemExit(f"{self.frame.name}: " + "\n".join(problems))
