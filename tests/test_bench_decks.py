@@ -22,11 +22,19 @@ def margins(width_ns):
     return figures
 
 
-# Widths either side of where the 0.1 ns copies stop capturing at tt (between 0.12 and 0.15 ns)
+# Widths either side of where the 0.1 ns copies stop capturing at tt: both copies capture at
+# 0.16 ns, only the copy that captures 0 at 0.15 ns, and neither at 0.12 ns.
 def test_capture_just_inside_prints_a_positive_margin():
-    figures = margins(0.15)
+    figures = margins(0.16)
     assert figures["dfftspc_4_margin_1_f_ps"] > 0
     assert figures["dfftspc_4_margin_0_f_ps"] > 0
+
+
+def test_one_failed_copy_gives_the_least_margin():
+    figures = margins(0.15)
+    assert figures["dfftspc_4_margin_0_f_ps"] > 0
+    assert figures["dfftspc_4_margin_1_f_ps"] == pytest.approx(-figures["dfftspc_4_window_1_f_ps"])
+    assert figures["dfftspc_4_capture_margin_ps"] == pytest.approx(figures["dfftspc_4_margin_1_f_ps"])
 
 
 def test_failed_capture_prints_minus_the_window():

@@ -19,7 +19,7 @@ module jotal_dfftspc_4 (CLK, D, Q, VGND, VNB, VPB, VPWR);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.252233, 0.250477);
-    $setuphold(posedge CLK, D, 0.0840976, 0.1505);
+    (posedge CLK => (Q +: D)) = (0.258028, 0.254268);
+    $setuphold(posedge CLK, D, 0.0784013, 0.141026);
   endspecify
 endmodule

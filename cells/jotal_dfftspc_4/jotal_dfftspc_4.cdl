@@ -6,7 +6,7 @@
 * The evaluate stack is drawn as two parallel halves, written as two series pairs.
 .SUBCKT jotal_dfftspc_4 CLK D Q VGND VNB VPB VPWR
 *.PININFO CLK:I D:I Q:O VGND:I VNB:I VPB:I VPWR:I
-*.ROLES XKXN:keeper XKXP:keeper XKXU1:keeper XKXU2:keeper XKXD1:keeper XKXD2:keeper XKYBN:keeper XKYBP:keeper XKYP:keeper XKYN:keeper XKQN:keeper XKQP:keeper
+*.ROLES XKXN:keeper XKXP:keeper XKXU1:keeper XKXU2:keeper XKXD1:keeper XKXD2:keeper XKYBN:keeper XKYBP:keeper XKYP:keeper XKYN:keeper XKYF:keeper XKQN:keeper XKQP:keeper
 * CLOCK BUFFER
 XCBN ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.62 l=0.15
 XCBP ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.6 l=0.15
@@ -40,12 +40,15 @@ XKXU2 x xb su VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
 XKXD1 x xb s5 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XKXD2 s5 ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 * KEEPER OF Y
-* yb = !y and a weak inverter back, all long, so that the evaluate stack and the
-* precharge override it while y moves.
-XKYBN yb y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+* yb = !y and an inverter back. y floats high while ck is high and D is 1, and low while
+* ck is high after x falls, so the pull-down from yb has a clocked foot: it never fights
+* the precharge while ck is low. The pull-up is long, so that the evaluate stack
+* overrides it while y falls.
+XKYBN yb y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XKYBP yb y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XKYP y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XKYN y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XKYN y yb s6 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XKYF s6 ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 * KEEPER OF QB
 XKQN qb Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XKQP qb Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.18

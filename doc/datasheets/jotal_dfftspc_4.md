@@ -38,57 +38,57 @@ The corners are tt at 1.80 V and 25 C and ss at 1.60 V and 100 C. Every timing f
 
 | Corner | Arc | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 |---|---|---|---|---|---|---|
-| tt | CLK to Q | 0.5 | 243.3 | 245.7 | 42.2 | 19.4 |
-| tt | CLK to Q | 19.16 | 294.5 | 272.5 | 85.9 | 39.7 |
-| tt | CLK to Q | 400 | 1000.5 | 627.6 | 1008.2 | 437.7 |
-| ss | CLK to Q | 0.5 | 377.9 | 356.6 | 66.2 | 26.5 |
-| ss | CLK to Q | 19.16 | 456.1 | 392.9 | 125.4 | 55.8 |
-| ss | CLK to Q | 400 | 1412.3 | 893.5 | 1300.9 | 640.6 |
+| tt | CLK to Q | 0.5 | 249.1 | 249.5 | 42.0 | 19.2 |
+| tt | CLK to Q | 19.16 | 300.1 | 276.2 | 85.9 | 39.5 |
+| tt | CLK to Q | 400 | 1005.8 | 630.9 | 1008.2 | 437.8 |
+| ss | CLK to Q | 0.5 | 384.0 | 361.0 | 65.8 | 26.4 |
+| ss | CLK to Q | 19.16 | 461.8 | 397.1 | 125.2 | 55.6 |
+| ss | CLK to Q | 400 | 1417.0 | 897.0 | 1301.0 | 640.7 |
 
 Internal energy of each output edge at 0.05313 ns and 19.16 fF, less leakage and the energy that charges the load:
 
 | Corner | Arc | Rise (fJ) | Fall (fJ) | Rise plus fall (fJ) |
 |---|---|---|---|---|
-| tt | CLK to Q | 71.0 | 124.3 | 195.4 |
-| ss | CLK to Q | 58.8 | 94.5 | 153.3 |
+| tt | CLK to Q | 74.6 | 121.9 | 196.4 |
+| ss | CLK to Q | 61.4 | 93.3 | 154.7 |
 
 Internal energy of the input pins, with the output at rest:
 
 | Corner | Pin | Slew (ns) | Rise (fJ) | Fall (fJ) | Rise plus fall (fJ) |
 |---|---|---|---|---|---|
-| tt | CLK when !D | 0.01 | 74.2 | 61.7 | 135.9 |
-| tt | CLK when D | 0.01 | 23.0 | 25.9 | 48.9 |
-| tt | D | 0.01 | 11.1 | 26.0 | 37.0 |
-| ss | CLK when !D | 0.01 | 55.7 | 38.2 | 93.9 |
-| ss | CLK when D | 0.01 | 18.4 | 20.6 | 39.0 |
+| tt | CLK when !D | 0.01 | 72.6 | 50.5 | 123.1 |
+| tt | CLK when D | 0.01 | 26.2 | 27.1 | 53.3 |
+| tt | D | 0.01 | 11.1 | 25.9 | 37.0 |
+| ss | CLK when !D | 0.01 | 56.1 | 33.6 | 89.7 |
+| ss | CLK when D | 0.01 | 20.9 | 21.5 | 42.4 |
 | ss | D | 0.01 | 9.3 | 20.6 | 29.9 |
 
 Setup and hold are taken where clock-to-Q has grown by 10%, at the clock and data slews given. The pulse widths include a guard factor over the shortest clock phase that still captures.
 
 | Corner | Check | Slew (ns) | Value (ps) |
 |---|---|---|---|
-| tt | CLK pulse width, high | 0.01 | 173.8 |
-| tt | CLK pulse width, low | 0.01 | 670.0 |
-| tt | setup of D to CLK, D rising | 0.01 | -46.9 |
-| tt | setup of D to CLK, D falling | 0.01 | 84.1 |
-| tt | hold of D to CLK, D rising | 0.01 | 150.5 |
-| tt | hold of D to CLK, D falling | 0.01 | -47.0 |
-| ss | CLK pulse width, high | 0.01 | 305.0 |
-| ss | CLK pulse width, low | 0.01 | 668.8 |
-| ss | setup of D to CLK, D rising | 0.01 | -56.3 |
-| ss | setup of D to CLK, D falling | 0.01 | 119.7 |
-| ss | hold of D to CLK, D rising | 0.01 | 228.0 |
-| ss | hold of D to CLK, D falling | 0.01 | -46.2 |
+| tt | CLK pulse width, high | 0.01 | 178.8 |
+| tt | CLK pulse width, low | 0.01 | 212.5 |
+| tt | setup of D to CLK, D rising | 0.01 | -52.1 |
+| tt | setup of D to CLK, D falling | 0.01 | 78.4 |
+| tt | hold of D to CLK, D rising | 0.01 | 141.0 |
+| tt | hold of D to CLK, D falling | 0.01 | -45.2 |
+| ss | CLK pulse width, high | 0.01 | 306.2 |
+| ss | CLK pulse width, low | 0.01 | 306.2 |
+| ss | setup of D to CLK, D rising | 0.01 | -63.8 |
+| ss | setup of D to CLK, D falling | 0.01 | 112.2 |
+| ss | hold of D to CLK, D rising | 0.01 | 212.0 |
+| ss | hold of D to CLK, D falling | 0.01 | -43.0 |
 
 | Input state | Leakage tt (nW) | Leakage ss (nW) |
 |---|---|---|
-| !CLK&!D&!Q | 1.89 | 9.06 |
-| !CLK&!D&Q | 1.82 | 9.85 |
+| !CLK&!D&!Q | 1.89 | 9.05 |
+| !CLK&!D&Q | 1.82 | 9.84 |
 | !CLK&D&!Q | 2.09 | 10.7 |
 | !CLK&D&Q | 2.02 | 11.5 |
-| CLK&!D&!Q | 1.88 | 9.23 |
+| CLK&!D&!Q | 1.88 | 9.22 |
 | CLK&!D&Q | 2.31 | 12.5 |
-| CLK&D&!Q | 1.88 | 9.42 |
+| CLK&D&!Q | 1.88 | 9.41 |
 | CLK&D&Q | 1.81 | 10 |
 
 All five tables are from:
