@@ -91,7 +91,8 @@ datasheets: $(DATASHEETS)
 
 # Datasheets read the committed views, so make views remakes them after copying.
 build/datasheets/%.md: lib/jotal__tt_025C_1v80.lib lib/jotal__ss_100C_1v60.lib lef/%.lef cells/$$*/$$*.cdl \
-		doc/datasheets/benches.csv jotal/views/datasheet.py jotal/views/benches.py jotal/templates/datasheet.md.j2
+		doc/datasheets/benches.csv signoff/jotal.toml jotal/views/datasheet.py jotal/views/benches.py \
+		jotal/templates/datasheet.md.j2
 	$(PYTHON) -m jotal.views.datasheet $* $@
 
 # Run by hand after a signoff run, because the record names the commit and the date.

@@ -23,7 +23,7 @@ Findings on the plan
      - The TSPC margins bench clocked CLK at a min_pulse_width equal to the shortest width that still captures. The nominal margin was then close to zero, and about half of 50 mismatch samples would fail the binding rows.
      - high
      - min_pulse_width is 1.25 times the boundary found by the search, which stays below 1/0.7 so that a pulse 30% short still fails in signoff. The bench drives CLK at that width.
-     - Built for jotal_dfftspc_4. The characteriser writes 1.25 times the shortest capturing phase as min_pulse_width, and the margins bench drives CLK at that width, read from the Liberty at a 0.1 ns clock slew and at clk_slew_max (``tests/test_benches.py`` holds the corner parameters to the Liberty). In ``signoff run signoff/jotal.toml --only spec`` on the benches of commit 257af6d, the least capture margin of 50 samples at tt was 97.4 ps (seed 27).
+     - Built for jotal_dfftspc_4. The characteriser writes 1.25 times the shortest capturing phase as min_pulse_width, and the margins bench drives CLK at that width, read from the Liberty at a 0.1 ns clock slew and at clk_slew_max (``tests/test_benches.py`` holds the corner parameters to the Liberty). In ``signoff run signoff/jotal.toml`` at commit 9b59ea6, the least capture margin of 50 samples at tt was 103.2 ps (seed 5).
    * - R2
      - Moving a table value 0.005 um past its limit does not change the drawing for licon.12, licon.13 and licon.17, nor for centred licon.5c and licon.7 at most widths. For licon.15 the drawing and our deck's limit move together. Such faults cannot fire, and signoff's fault check fails.
      - high
@@ -38,7 +38,7 @@ Findings on the plan
      - With the pulse chain shortened, the storage node never crosses VDD/2. The measure returns nothing and voids the run, and unlabelled inner nets cannot be probed in a layout fault. A crash does not count as a catch.
      - high
      - Every figure has a value in every run, and a failed capture prints minus the window width. P, its complement, the delayed D, the internal clock and the storage nodes are labelled in the top cell.
-     - Partly built. The margins bench prints minus the window width for a failed capture of jotal_dfftspc_4, and minus the CLK width where the internal clock never rises. Nominal runs of ``signoff sim signoff/jotal.toml margins --corner tt --samples 0`` with ``--at dfftspc_4_min_high_100ps=0.06e-9`` and ``0.12e-9`` printed -60 and -111.6 ps, and neither run was void. ``tests/test_bench_decks.py`` repeats both and a capturing run at 0.15 ns. jotal_dffpl_4 carries li1 labels on ckb, ck, ckd, p, pb, dd, m and mb in its top cell, and ``signoff extract`` keeps each of them as a net name. The shortened pulse chain [[fault]], which must fail spec:dffpl_4_capture_margin, waits for the margins bench's lines for jotal_dffpl_4.
+     - Partly built. The margins bench prints minus the window width for a failed capture of jotal_dfftspc_4, and minus the CLK width where the internal clock never rises. Nominal runs of ``signoff sim signoff/jotal.toml margins --corner tt --samples 0`` with ``--at dfftspc_4_min_high_100ps=0.06e-9`` and ``0.12e-9`` printed -60 and -107.9 ps, and neither run was void. ``tests/test_bench_decks.py`` repeats both, a run at 0.15 ns in which only the copy capturing 0 captures, and a capturing run at 0.16 ns. jotal_dffpl_4 carries li1 labels on ckb, ck, ckd, p, pb, dd, m and mb in its top cell, and ``signoff extract`` keeps each of them as a net name. The shortened pulse chain [[fault]], which must fail spec:dffpl_4_capture_margin, waits for the margins bench's lines for jotal_dffpl_4.
    * - R5
      - ``tapcell -distance 28`` placed taps 55.7 um apart inside rows and none in the first 27.6 um of a row, so Magic reports LU.2 and LU.3 in the routed block.
      - high
@@ -78,7 +78,7 @@ Findings on the plan
      - The retention cross-check (leakage times time over capacitance) predicts volts of droop on a node that a keeper holds within millivolts. It could never catch a factor of two.
      - medium
      - The droop is compared with a second run with the keeper removed, and with the keeper's on-resistance times the leakage with the keeper in.
-     - Built. ``jotal/study/retention.py`` (``make retention-study``, in CI after signoff) compares the bench's worst node with Ron times the leakage and, with the keeper removed, with the leakage times the time over the node's capacitance. On the run of commit a8fc443 at tt and ss, 125 C, the ratios were 0.999 with the keeper and 0.79 to 0.99 without it, inside the window of 0.707 to 1.414. The study also showed that the first retention bench printed integration ringing on a driven node, not a droop (see the design note of jotal_dfftspc_4).
+     - Built. ``jotal/study/retention.py`` (``make retention-study``, in CI after signoff) compares the bench's worst node with Ron times the leakage and, with the keeper removed, with the leakage times the time over the node's capacitance. On the run of commit 9b59ea6 at tt and ss, 125 C, the ratios were 0.999 with the keeper and 0.79 to 1.00 without it, inside the window of 0.707 to 1.414. The study also showed that the first retention bench printed integration ringing on a driven node, not a droop (see the design note of jotal_dfftspc_4).
    * - R13
      - The routed block must use every row cell but was planned ahead of most cells, and nothing stopped CI when the central cells failed.
      - medium
@@ -106,7 +106,7 @@ must follow when it is written.
      - Hold taken from clock-to-Q push-out misses the real hold failure of jotal_dffpl_4. In the trial (hold near 210 ps, clock-to-Q 197 ps), with Q at 0, D at 1 at the edge and D back to 0 at 180 ps, Q rises on time at 197 ps and then falls again because the latch is still open. The search accepts 180 ps, and shift_margin reads at least +17 ps where it is really -13 ps. The worse shift-register race, with D equal to Q at the edge and changing afterwards, gives no clock-to-Q at all.
      - high
      - A hold point passes only if Q also keeps the captured value until the next rising edge. The search includes D equal to the old Q before the edge, and the largest hold is kept. This applies to the characteriser and to the flops bench.
-     - Built for jotal_dfftspc_4 and for dfxtp_4 beside it, in the characteriser and in searches 2 and 3 of ``benches/flops.sp``. In ``signoff run signoff/jotal.toml --only spec`` on the benches of commit 257af6d, the rising-D hold was 148.3 ps at tt and 226.1 ps at ss, and the shift margin 116.7 and 158.7 ps. The characteriser applies the same rule to jotal_dffpl_4, whose Liberty holds at commit a31838e with 0.01 ns slews are 244.0 and 237.0 ps at tt and 364.6 and 343.0 ps at ss (D rising and falling). ``tests/test_dffpl_4_crosscheck.py`` brackets one hold of each D edge within 5 ps in a plain ngspice deck with both the moving and the steady D. The flops bench's lines for the cell come with its benches.
+     - Built for jotal_dfftspc_4 and for dfxtp_4 beside it, in the characteriser and in searches 2 and 3 of ``benches/flops.sp``. In ``signoff run signoff/jotal.toml`` at commit 9b59ea6, the rising-D hold was 143.1 ps at tt and 212.9 ps at ss, and the shift margin 125.8 and 176.1 ps. The characteriser applies the same rule to jotal_dffpl_4, whose Liberty holds at commit a31838e with 0.01 ns slews are 244.0 and 237.0 ps at tt and 364.6 and 343.0 ps at ss (D rising and falling). ``tests/test_dffpl_4_crosscheck.py`` brackets one hold of each D edge within 5 ps in a plain ngspice deck with both the moving and the steady D. The flops bench's lines for the cell come with its benches.
    * - S2
      - The race margin of jotal_dffpl_4 has no mismatch allowance and no mismatch test. A nominal +17 ps against a sigma of 8 ps on a 164 ps pulse (5% spread) is about 2 sigma. About 2% of stages would race, which is one stage in a 50-stage register. Only the lower pulse bound includes spread, and the margins bench favours a long pulse.
      - high
@@ -116,12 +116,12 @@ must follow when it is written.
      - The capture margin can be positive in a sample that does not capture. The storage node crosses VDD/2 3 ps before the pulse ends, the inverter it drives has not switched yet, the keeper restores the old value, and the bench prints +3 ps.
      - high
      - Every sample also reads Q and the storage node just before the next rising edge. If either is wrong, the figure is minus the window width whatever the crossing time.
-     - Built for jotal_dfftspc_4 in ``benches/margins.sp`` (Q and qb within 10% of VDD of the captured level). In the nominal run with a 0.12 ns pulse of row R4, Q was at the old level before the next edge and the figure is minus the window width. A run in which qb crosses inside the window and its keeper then restores the old value has not been produced, and all 50 samples of the run of commit 257af6d captured.
+     - Built for jotal_dfftspc_4 in ``benches/margins.sp`` (Q and qb within 10% of VDD of the captured level). In the nominal run with a 0.12 ns pulse of row R4, Q was at the old level before the next edge and the figure is minus the window width. A run in which qb crosses inside the window and its keeper then restores the old value has not been produced, and all 50 samples of the run of commit 9b59ea6 captured.
    * - S4
      - The retention bench never changes D, so some floating TSPC nodes are not exercised. After a 1 is captured with CLK held high, a D that stays at 1 keeps the input nFET holding the first-stage node low. If D falls after the hold time, that node floats. With a keeper that is missing or holds one level only, 10 pA on 2 fF over 50 us moves it by 0.25 V, and more when hot. Capturing 0 has the mirror case.
      - medium (needs a missing or one-sided keeper)
      - Each held clock phase is run once with D unchanged and once with D inverted after the hold time. Every node is compared with the level it must have for that D.
-     - Built for jotal_dfftspc_4 in ``benches/retention.sp``, eight copies at 25 and 125 C. In ``signoff run signoff/jotal.toml --only spec`` at commit a8fc443 the largest excursion was 0.0128% of VDD (tt, 125 C, node qb with the clock low).
+     - Built for jotal_dfftspc_4 in ``benches/retention.sp``, eight copies at 25 and 125 C. In ``signoff run signoff/jotal.toml`` at commit 9b59ea6 the largest excursion was 0.0128% of VDD (tt, 125 C, node qb with the clock low).
 
 Second review of the plan
 -------------------------
@@ -217,3 +217,8 @@ These cases turned up in the first signoff runs of the PCells. They change detai
      - high
      - In jotal_dfftspc_4 every gate of the upper pFET row joins a gate of the same net in the lower pFET row, which joins one in row B, and the contacts lie between rows B and C or between rows A and B. The rows are placed so that no two neighbouring columns both need a contact between rows B and C.
      - Built. ``signoff run signoff/jotal.toml``, drc and lvs of jotal_dfftspc_4.
+   * - B9
+     - jotal_dfftspc_4 lost 1s at ss, 1.60 V and 25 C under mismatch, because the keeper's pull-down of y out-pulled the precharge.
+     - high
+     - That pull-down has a foot gated by ck.
+     - Built. The precharge rows of ``signoff/jotal.toml``.

@@ -305,3 +305,20 @@ def test_samples_fold_to_the_least_in_either_order():
         assert len(folded) == 2
         assert folded[1]["value"] == "-0.5"
         assert folded[1]["where"] == "tt, least of 3 samples (seed 2)"
+
+
+def test_samples_fold_to_the_greatest_where_the_row_has_only_a_max():
+    rows = [{"row": "dfftspc_4_precharge_clkbuf", "where": f"ss temp=25 sample {seed}", "value": value,
+             "unit": "bits", "netlist": "layout"} for seed, value in ((1, "0.0"), (2, "4.0"), (3, "3.0"))]
+    for ordered in (rows, rows[::-1]):
+        folded = datasheet.samples_folded(ordered, {"dfftspc_4_precharge_clkbuf"})
+        assert len(folded) == 1
+        assert folded[0]["value"] == "4.0"
+        assert folded[0]["where"] == "ss temp=25, greatest of 3 samples (seed 2)"
+        assert datasheet.samples_folded(ordered)[0]["where"] == "ss temp=25, least of 3 samples (seed 1)"
+
+
+def test_upper_bounded_rows_are_those_with_a_max_and_no_min():
+    greatest = datasheet.upper_bounded(datasheet.CONFIG)
+    assert {"dfftspc_4_precharge_clkbuf", "dfftspc_4_retention", "tap_rail_current"} <= greatest
+    assert not {"dfftspc_4_capture_margin", "dfftspc_4_shift_margin"} & greatest

@@ -114,13 +114,18 @@ def _toml(path):
         raise BenchesError(f"{shown(path)}: {error}") from None
 
 
-def spec_figures(config):
-    """Spec rows of a signoff configuration and of the files it includes, as {row: (bench, figure)}."""
+def spec_rows(config):
+    """Spec rows of a signoff configuration and of the files it includes, as {row: its table}."""
     tables = [_toml(ROOT / config)]
     included = tables[0].get("include", [])
     tables += [_toml(ROOT / name) for name in ([included] if isinstance(included, str) else included)]
-    return {row["name"]: tuple(row["figure"].lower().split(".", 1))
-            for table in tables for row in table.get("spec", []) if "." in row.get("figure", "")}
+    return {row["name"]: row for table in tables for row in table.get("spec", [])}
+
+
+def spec_figures(config):
+    """Spec rows of a signoff configuration and of the files it includes, as {row: (bench, figure)}."""
+    return {name: tuple(row["figure"].lower().split(".", 1))
+            for name, row in spec_rows(config).items() if "." in row.get("figure", "")}
 
 
 def bench_rows(folder, values, config, without=()):

@@ -4,13 +4,14 @@ import sys
 from pathlib import Path
 
 from jotal.views import emit, template
-from jotal.views.benches import listed, read_record, shown
+from jotal.views.benches import listed, read_record, shown, spec_rows
 from jotal.views.cdl import ports
 from jotal.views.verilog import SENTENCES, _block, nearest
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBERTIES = ["lib/jotal__tt_025C_1v80.lib", "lib/jotal__ss_100C_1v60.lib"]
 BENCHES = "doc/datasheets/benches.csv"
+CONFIG = "signoff/jotal.toml"
 SLEW_NS = 0.05                # timing is shown at the grid slew nearest this
 
 # The page scales ns to ps, pF to fF, pJ to fJ and keeps nW, so a Liberty in
@@ -227,18 +228,24 @@ def fixed(value, digits):
     return text.lstrip("-") if float(text) == 0 else text
 
 
-def rows_of(cell, rows):
+def rows_of(cell, rows, greatest=()):
     # Spec rows are named after the cell without its library prefix
     # (inv_8_delay_ratio for jotal_inv_8), so the prefix picks a cell's rows.
     prefix = cell.removeprefix("jotal_") + "_"
-    return samples_folded([row for row in rows if row["row"].startswith(prefix)])
+    return samples_folded([row for row in rows if row["row"].startswith(prefix)], greatest)
 
 
-def samples_folded(rows):
-    """Rows with the mismatch samples of a row and corner folded into one, at the least value."""
+def upper_bounded(config):
+    """Spec rows of a signoff configuration and its included files that have a max and no min."""
+    return {name for name, row in spec_rows(config).items() if "max" in row and "min" not in row}
+
+
+def samples_folded(rows, greatest=()):
+    """Rows with the mismatch samples of a row and place folded into one, at the worst value:
+    the greatest for the rows named in greatest, the least for the others."""
     folded, groups = [], {}
     for row in rows:
-        match = re.fullmatch(r"(\S+) sample (\d+)", row["where"])
+        match = re.fullmatch(r"(.+) sample (\d+)", row["where"])
         if not match:
             folded.append(row)
             continue
@@ -253,8 +260,13 @@ def samples_folded(rows):
             result.append(item)
             continue
         samples = groups[item]
-        value, seed, row = min(samples, key=lambda sample: (sample[0], sample[1]))
-        result.append(dict(row, where=f"{item[1]}, least of {len(samples)} samples (seed {seed})"))
+        if item[0] in greatest:
+            value, seed, row = min(samples, key=lambda sample: (-sample[0], sample[1]))
+            side = "greatest"
+        else:
+            value, seed, row = min(samples, key=lambda sample: (sample[0], sample[1]))
+            side = "least"
+        result.append(dict(row, where=f"{item[1]}, {side} of {len(samples)} samples (seed {seed})"))
     return result
 
 
@@ -299,7 +311,7 @@ def shape(corner):
             [pin["name"] for pin in corner["pin_energy"]], corner.get("state"))
 
 
-def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
+def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES, config=CONFIG):
     corners = [liberty(ROOT / path, cell) for path in liberties]
     macro = lef(ROOT / lef_folder / f"{cell}.lef", cell)
     first_line, bench_rows = read_record(ROOT / benches)
@@ -363,7 +375,7 @@ def page(cell, liberties=LIBERTIES, lef_folder="lef", benches=BENCHES):
         timing=timing, energy=energy, checks=checks, pin_energy=pin_energy,
         leakage=[{"when": when, "figures": [f"{corner['leakage'][when]:.3g}" for corner in corners]}
                  for when in reference["leakage"]],
-        benches=shown(ROOT / benches), benches_line=first_line, bench_rows=rows_of(cell, bench_rows),
+        benches=shown(ROOT / benches), benches_line=first_line, bench_rows=rows_of(cell, bench_rows, upper_bounded(config)),
         beside=beside(cell, bench_rows, [corner["name"] for corner in corners], shown(ROOT / benches))
         if cell in BESIDE else None)
 

@@ -38,7 +38,7 @@ The kit is sky130A under `$PDK_ROOT`. Every package named in the requirements is
 | `cells/NAME/` | the schematic (`NAME.cdl`) and layout source (`layout.py`) of each cell |
 | `lef/`, `lib/`, `verilog/` | committed views, each generated and marked so in its first line |
 | `characterise/settings.toml` | thresholds, grids and search settings of the characteriser |
-| `benches/` | signoff benches (flip-flop timing, retention, clock slew, mismatch margins and energy beside the kit's dfxtp_4, drivers beside the kit, the tap's rail current, the guard_pair offset) and the sizing studies of both flip-flops |
+| `benches/` | signoff benches (flip-flop timing, retention, clock slew, mismatch margins and energy beside the kit's dfxtp_4, the precharge of the TSPC flip-flop's y in its low phase, drivers beside the kit, the tap's rail current, the guard_pair offset) and the sizing studies of both flip-flops |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `doc/` | design notes, the contact rules and the design review table |
 | `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere |

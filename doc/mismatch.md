@@ -1,5 +1,5 @@
 Written by `python3 -m jotal.study.mismatch build/signoff/jotal/report.json doc/mismatch.md` from build/signoff/jotal/report.json.
-The signoff run was of commit a8fc443.
+The signoff run was of commit 9b59ea6.
 
 # Capture margin under mismatch
 
@@ -11,19 +11,19 @@ Every figure below was read from the sample logs. The least capture margin and t
 
 | Row | Status | Signoff text |
 |---|---|---|
-| dfftspc_4_capture_margin | pass | 97.401 ps (at least 0) at tt sample 27; 50 values from 97.401 to 126.27 |
-| dfftspc_4_pulse_width | met (stretch) | 0.01725081 (at most 0.05) at tt, sigma/mean of 50 samples |
+| dfftspc_4_capture_margin | pass | 103.217 ps (at least 0) at tt sample 5; 50 values from 103.22 to 131.5 |
+| dfftspc_4_pulse_width | met (stretch) | 0.01578925 (at most 0.05) at tt, sigma/mean of 50 samples |
 
 | Figure | Value | Seed |
 |---|---|---|
 | Samples | 50 | |
-| Least capture margin | 97.401 ps | 27 |
-| Least window width | 235.7 ps | 27 |
-| Capture margin mean | 113.31 ps | |
-| Capture margin sigma | 5.82 ps | |
-| Pulse width mean | 245.20 ps | |
-| Pulse width sigma | 4.23 ps | |
-| Pulse width sigma/mean | 0.01725 | |
+| Least capture margin | 103.217 ps | 5 |
+| Least window width | 242.252 ps | 5 |
+| Capture margin mean | 119.28 ps | |
+| Capture margin sigma | 5.83 ps | |
+| Pulse width mean | 251.25 ps | |
+| Pulse width sigma | 3.97 ps | |
+| Pulse width sigma/mean | 0.01579 | |
 
 No sample failed.
 
@@ -31,5 +31,5 @@ No sample failed.
 
 These flops have rows in the specification, but the margins bench does not drive them yet.
 
-- jotal_dffpl_4: jotal_dffpl_4 is not built yet, so the margins bench has no lines for it
+- jotal_dffpl_4: jotal_dffpl_4 is built, but the margins bench has no lines for it yet
 - jotal_dfrtspc_4: jotal_dfrtspc_4 is not built yet, so the margins bench has no lines for it

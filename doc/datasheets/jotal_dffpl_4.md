@@ -98,4 +98,9 @@ All five tables are from:
 
 ## Bench figures
 
-No row of `doc/datasheets/benches.csv` concerns this cell. Its first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit a8fc443 on 2026-12-20 by jotal/views/benches.py`.
+| Row | Corner | Value | Unit | Netlist |
+|---|---|---|---|---|
+| dffpl_4_area | the bounding box of jotal_dffpl_4 | 58.368 | um2 | layout |
+| dffpl_4_area_stretch | the bounding box of jotal_dffpl_4 | 58.368 | um2 | layout |
+
+The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit 9b59ea6 on 2026-12-20 by jotal/views/benches.py`.

@@ -106,41 +106,45 @@ Setup and hold are named by the edge of D. Setup is taken where clock-to-Q has g
 
 | Figure | jotal_dfftspc_4 tt | dfxtp_4 tt | jotal_dfftspc_4 ss | dfxtp_4 ss |
 |---|---|---|---|---|
-| Clock-to-Q, Q rising (ps) | 311.0 | 381.2 | 474.7 | 606.5 |
-| Clock-to-Q, Q falling (ps) | 288.9 | 395.8 | 417.7 | 631.9 |
-| Setup, D rising (ps) | -44.5 | 68.8 | -62.1 | 135.2 |
-| Setup, D falling (ps) | 77.5 | 119.5 | 104.9 | 207.4 |
-| Hold, D rising (ps) | 148.3 | -37.5 | 226.1 | -46.8 |
-| Hold, D falling (ps) | -46.8 | -50.7 | -56.0 | -65.2 |
-| D-to-Q (ps) | 366.5 | 515.3 | 522.6 | 839.3 |
-| Shift margin (ps) | 116.7 | 375.8 | 158.7 | 590.6 |
-| Energy per cycle (fJ) | 246.1 | 135.5 | 184.5 | 107.4 |
+| Clock-to-Q, Q rising (ps) | 317.1 | 381.2 | 481.2 | 606.5 |
+| Clock-to-Q, Q falling (ps) | 292.4 | 395.8 | 421.4 | 631.9 |
+| Setup, D rising (ps) | -50.4 | 68.8 | -68.9 | 135.2 |
+| Setup, D falling (ps) | 72.7 | 119.5 | 98.0 | 207.4 |
+| Hold, D rising (ps) | 143.1 | -37.5 | 212.9 | -46.8 |
+| Hold, D falling (ps) | -45.5 | -50.7 | -52.1 | -65.2 |
+| D-to-Q (ps) | 365.0 | 515.3 | 519.5 | 839.3 |
+| Shift margin (ps) | 125.8 | 375.8 | 176.1 | 590.6 |
+| Energy per cycle (fJ) | 208.3 | 135.5 | 165.2 | 107.3 |
 | Captures at the largest clock slew | yes | yes | yes | yes |
-| Glitch at the largest clock slew (%) | 0.197 | 0.00539 | 0.170 | 0.00737 |
+| Glitch at the largest clock slew (%) | 0.203 | 0.00539 | 0.173 | 0.00737 |
 
 ### Specification rows
 
 | Row | Corner | Value | Unit | Netlist |
 |---|---|---|---|---|
-| dfftspc_4_d_to_q_ratio | tt | 0.711156 |  | layout |
-| dfftspc_4_d_to_q_ratio | ss | 0.622597 |  | layout |
-| dfftspc_4_d_to_q_ratio_stretch | tt | 0.711156 |  | layout |
-| dfftspc_4_d_to_q_ratio_stretch | ss | 0.622597 |  | layout |
-| dfftspc_4_shift_margin | tt | 116.697 | ps | layout |
-| dfftspc_4_shift_margin | ss | 158.664 | ps | layout |
-| dfftspc_4_retention | tt temp=25 | 0.000888889 | % | layout |
-| dfftspc_4_retention | tt temp=125 | 0.0128197 | % | layout |
-| dfftspc_4_retention | ss temp=25 | 0.000875 | % | layout |
-| dfftspc_4_retention | ss temp=125 | 0.00375666 | % | layout |
+| dfftspc_4_d_to_q_ratio | tt | 0.708397 |  | layout |
+| dfftspc_4_d_to_q_ratio | ss | 0.618874 |  | layout |
+| dfftspc_4_d_to_q_ratio_stretch | tt | 0.708397 |  | layout |
+| dfftspc_4_d_to_q_ratio_stretch | ss | 0.618874 |  | layout |
+| dfftspc_4_shift_margin | tt | 125.816 | ps | layout |
+| dfftspc_4_shift_margin | ss | 176.053 | ps | layout |
+| dfftspc_4_retention | tt temp=25 | 0.000555556 | % | layout |
+| dfftspc_4_retention | tt temp=125 | 0.0128195 | % | layout |
+| dfftspc_4_retention | ss temp=25 | 0.00075 | % | layout |
+| dfftspc_4_retention | ss temp=125 | 0.00375572 | % | layout |
 | dfftspc_4_capture_at_max_slew | tt | 1.0 |  | layout |
 | dfftspc_4_capture_at_max_slew | ss | 1.0 |  | layout |
-| dfftspc_4_glitch_at_max_slew | tt | 0.197069 | % | layout |
-| dfftspc_4_glitch_at_max_slew | ss | 0.169728 | % | layout |
-| dfftspc_4_capture_margin | tt, least of 50 samples (seed 27) | 97.401 | ps | layout |
-| dfftspc_4_pulse_width | tt, sigma/mean of 50 samples | 0.017250809650888307 |  | layout |
-| dfftspc_4_energy_ratio | tt | 1.81544 |  | layout |
-| dfftspc_4_energy_ratio | ss | 1.71748 |  | layout |
+| dfftspc_4_glitch_at_max_slew | tt | 0.203414 | % | layout |
+| dfftspc_4_glitch_at_max_slew | ss | 0.172743 | % | layout |
+| dfftspc_4_capture_margin | tt, least of 50 samples (seed 5) | 103.217 | ps | layout |
+| dfftspc_4_pulse_width | tt, sigma/mean of 50 samples | 0.015789253837052576 |  | layout |
+| dfftspc_4_energy_ratio | tt | 1.53772 |  | layout |
+| dfftspc_4_energy_ratio | ss | 1.53923 |  | layout |
 | dfftspc_4_area | the bounding box of jotal_dfftspc_4 | 58.368 | um2 | layout |
 | dfftspc_4_area_stretch | the bounding box of jotal_dfftspc_4 | 58.368 | um2 | layout |
+| dfftspc_4_precharge_clkbuf | ss temp=25, greatest of 50 samples (seed 1) | 0.0 | bits | layout |
+| dfftspc_4_precharge_min_low | tt, greatest of 50 samples (seed 1) | 0.0 | bits | layout |
+| dfftspc_4_precharge_min_low | ss, greatest of 50 samples (seed 1) | 0.0 | bits | layout |
+| dfftspc_4_precharge_min_low_ss_25c | ss temp=25 | 0.0 | bits | layout |
 
-The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit a8fc443 on 2026-12-20 by jotal/views/benches.py`.
+The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit 9b59ea6 on 2026-12-20 by jotal/views/benches.py`.

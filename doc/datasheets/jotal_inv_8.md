@@ -68,4 +68,4 @@ All three tables are from:
 | inv_8_delay_ratio | tt | 0.841054 |  | layout |
 | inv_8_delay_ratio | ss | 0.808456 |  | layout |
 
-The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit a8fc443 on 2026-12-20 by jotal/views/benches.py`.
+The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit 9b59ea6 on 2026-12-20 by jotal/views/benches.py`.

@@ -38,4 +38,4 @@ The cell is physical only (`is_physical_only`), so its Liberty entries carry no 
 | tap_rail_current | tt | 0.0 | nA | layout |
 | tap_rail_current | ss | 0.0 | nA | layout |
 
-The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit a8fc443 on 2026-12-20 by jotal/views/benches.py`.
+The figures are from `doc/datasheets/benches.csv`, whose first line is `# Recorded from build/signoff/jotal/spec/values.csv and the run logs of the flops, clock_slew, energy and retention benches beside it, of signoff run signoff/jotal.toml at commit 9b59ea6 on 2026-12-20 by jotal/views/benches.py`.
