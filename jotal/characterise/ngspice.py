@@ -1,6 +1,7 @@
 import ctypes
 import ctypes.util
 import os
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +12,24 @@ FAILURES = ("error", "timestep too small", "simulation(s) aborted", "singular ma
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_init(pdk_root=None):
+    """The set lines of the kit's ngspice init for sky130A (its compatibility mode and model checks), read
+    where the kit lies. Signoff runs every bench with them, so a characterisation must too."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the kit's ngspice init {path} ({error.strerror})") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    for line in lines:
+        if not line.startswith("set "):
+            raise SimulationError(f"{path}: cannot read line {line!r}; only set lines are expected")
+    if not lines:
+        raise SimulationError(f"{path}: no set line")
+    return lines
 
 
 class _VectorInfo(ctypes.Structure):
@@ -101,3 +120,4 @@ class Session:
             raise SimulationError(f"ngspice has no vector {name}")
         data = info.contents
         return np.ctypeslib.as_array(data.v_realdata, (data.v_length,)).copy()
+
