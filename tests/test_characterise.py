@@ -8,6 +8,7 @@ import pytest
 
 from conftest import ROOT
 from jotal.characterise.combinational import full_ramp, loads, slews
+from jotal.characterise.ngspice import spiceinit
 from jotal.characterise.waveform import MeasureError, crossing, edge, integral
 from jotal.views.verilog import nearest
 
@@ -51,6 +52,7 @@ run
 .endc
 .end
 """)
+    spiceinit(tmp_path)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
     figures = dict(re.findall(r"^(fall|rise|charge)\s*=\s*([-0-9.e+]+)", result.stdout, re.M))
     assert set(figures) == {"fall", "rise", "charge"}, result.stdout[-2000:] + result.stderr[-2000:]

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from jotal.characterise.combinational import full_ramp
+from jotal.characterise.ngspice import spiceinit
 from jotal.views.verilog import nearest
 from test_sequential import PS, THRESHOLDS, VDD, liberty_table
 
@@ -72,6 +73,7 @@ def run_deck(folder, runs):
     lines += [".endc", ".end"]
     deck = folder / "plain.sp"
     deck.write_text("\n".join(lines) + "\n")
+    spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=600)
     waves = []
     for number in range(len(runs)):

@@ -6,7 +6,8 @@ import sys
 import pytest
 
 from conftest import ROOT
-from jotal.characterise.ngspice import SimulationError, kit_init
+from jotal.characterise import historycheck
+from jotal.characterise.ngspice import SimulationError, kit_init, spiceinit
 from test_sequential import liberty_table
 
 CELL = "jotal_dfftspc_4"
@@ -56,7 +57,7 @@ import json, sys
 from jotal.characterise import sequential
 from jotal.characterise.__main__ import ROOT, SETTINGS, corner_of, read_toml
 from jotal.characterise.cell import circuit
-from jotal.characterise.ngspice import Session, kit_init
+from jotal.characterise.ngspice import kit_session
 from jotal.views.cdl import ports
 
 cell, corner_name, netlist, clock_slew, data_slew, start = sys.argv[1:7]
@@ -64,9 +65,7 @@ settings = read_toml(SETTINGS)
 corner = corner_of(corner_name)
 spec = dict(settings["cells"][cell])
 spec["ports"] = [port for port, _ in ports(ROOT / "cells" / cell / f"{cell}.cdl", cell)]
-session = Session()
-for line in kit_init() + ["set num_threads=1"]:
-    session.command(line)
+session = kit_session()
 session.circuit(circuit(corner, cell, spec, netlist))
 flop = sequential.Flop(session, corner, cell, spec, settings, max_step=settings["search"]["max_step_ps"] * 1e-12)
 searches = sequential.Searches(flop, settings)
@@ -86,8 +85,7 @@ def kit_mode_hold(corner, clock_slew, data_slew, start, folder):
 
 
 def optimistic(liberty, searched):
-    """Whether a Liberty constraint lies below the searched one by more than both tolerances."""
-    return searched - liberty > max(abs(liberty) * TOLERANCE_PCT / 100, TOLERANCE_PS * 1e-12)
+    return historycheck.optimistic(liberty, searched, TOLERANCE_PCT, TOLERANCE_PS)
 
 
 @pytest.mark.parametrize("liberty, searched, result", [
@@ -102,8 +100,6 @@ def test_optimistic_just_inside_and_past_each_tolerance(liberty, searched, resul
     assert optimistic(liberty, searched) is result
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the characteriser runs ngspice without the kit's settings "
-                                       "(signoff/pending, test:liberty_kit_mode_hold)")
 def test_liberty_hold_agrees_with_the_kit_mode_search(tmp_path):
     assert NETLIST.is_file(), "no extracted netlist; run make extract"
     values, clocks, datas = liberty_table("D", "hold_rising", "rise_constraint", path=LIBERTY)
@@ -113,3 +109,33 @@ def test_liberty_hold_agrees_with_the_kit_mode_search(tmp_path):
     assert not optimistic(liberty, found["hold"]), \
         f"Liberty {liberty * 1e12:.1f} ps, kit-mode search {found['hold'] * 1e12:.1f} ps " \
         f"(reference clock-to-Q {found['reference'] * 1e12:.1f} ps)"
+
+
+def test_spiceinit_writes_the_kit_lines_and_one_thread(tmp_path):
+    lines = spiceinit(tmp_path).read_text().splitlines()
+    assert lines == kit_init() + ["set num_threads=1"]
+
+
+# HISTORY CHECK
+
+def test_history_check_fails_without_results(tmp_path, capsys):
+    assert historycheck.main([str(tmp_path / "absent.json"), CELL]) == 1
+    assert "historycheck:" in capsys.readouterr().err
+
+
+def test_history_check_fails_for_a_cell_not_in_the_results(tmp_path, capsys):
+    results = tmp_path / "results.json"
+    results.write_text(json.dumps({"corner": {"name": "tt"}, "cells": {}}))
+    assert historycheck.main([str(results), CELL]) == 1
+    assert f"has no results of {CELL}" in capsys.readouterr().err
+
+
+def test_history_check_visits_every_setup_and_hold():
+    index = [0.01, 0.5]
+    table = [[1e-12, 2e-12], [3e-12, 4e-12]]
+    result = {"constraint_index": index,
+              "constraints": {kind: {side: table for side in ("rise", "fall")} for kind in ("setup", "hold")}}
+    found = list(historycheck.points(result))
+    assert len(found) == 16
+    assert found[0] == ("setup", "rise", 0.01, 0.01, 1e-12)
+    assert found[-1] == ("hold", "fall", 0.5, 0.5, 4e-12)

@@ -11,6 +11,7 @@ import pytest
 from conftest import ROOT
 from jotal.characterise import sequential
 from jotal.characterise.combinational import full_ramp
+from jotal.characterise.ngspice import spiceinit
 from jotal.characterise.search import Outcome
 from jotal.characterise.sequential import Searches, SequentialError, judge, predict
 from jotal.views.verilog import _block, nearest
@@ -74,6 +75,7 @@ def plain_deck(folder, runs):
     lines += [".endc", ".end"]
     deck = folder / "plain.sp"
     deck.write_text("\n".join(lines) + "\n")
+    spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=300)
     found = dict(re.findall(r"^run (\d+) ([-0-9.eE+]+)\s*$", result.stdout, re.M))
     assert len(found) == len(runs), result.stdout[-2000:] + result.stderr[-2000:]
@@ -248,3 +250,83 @@ def test_settle_and_low_phase_follow_the_cell():
 def test_plan_refuses_too_many_edges():
     with pytest.raises(SequentialError, match="does not fit the fixture"):
         sequential.Plan(1e-11, 1e-11, tuple(range(1, 7)), (), 1e-8)
+
+
+# HISTORIES
+# The clocked history is a second Made flop; each setup and hold is the larger of the two histories'.
+
+@pytest.mark.parametrize("idle, clocked", [(40 * PS, 60 * PS), (60 * PS, 40 * PS)])
+def test_setup_is_the_larger_of_both_histories(idle, clocked):
+    result = Searches(Made(setup=idle), SETTINGS, clocked=Made(setup=clocked)).run()
+    larger = max(idle, clocked)
+    for side in ("rise", "fall"):
+        for row in result["setup"][side]:
+            assert all(larger <= value <= larger + 1.1 * TOLERANCE for value in row)
+        expected = None if clocked < idle else pytest.approx(clocked, abs=1.1 * TOLERANCE)
+        assert result["setup_clocked"][side][0][0] == expected
+        assert idle <= result["setup_idle"][side][0][0] <= idle + TOLERANCE
+
+
+@pytest.mark.parametrize("idle, clocked", [((30 * PS, -20 * PS), (50 * PS, -20 * PS)),
+                                           ((50 * PS, -20 * PS), (30 * PS, -20 * PS)),
+                                           ((30 * PS, -20 * PS), (30 * PS, 45 * PS))])
+def test_hold_is_the_larger_of_both_histories(idle, clocked):
+    result = Searches(Made(changing=idle[0], steady=idle[1]), SETTINGS,
+                      clocked=Made(changing=clocked[0], steady=clocked[1])).run()
+    larger = max(*idle, *clocked)
+    for side in ("rise", "fall"):
+        assert larger <= result["hold"][side][1][1] <= larger + 1.1 * TOLERANCE
+        assert (result["hold_clocked"][side][1][1] is None) == (max(clocked) <= max(idle))
+
+
+def test_without_a_clocked_history_nothing_is_searched_twice():
+    result = Searches(Made(), SETTINGS).run()
+    assert result["simulations"]["clocked"] == 0
+    assert result["setup_clocked"]["rise"][0][0] is None
+    assert result["setup"] == result["setup_idle"]
+
+
+def test_unknown_history_is_refused():
+    with pytest.raises(SequentialError, match="history must be one of idle, clocked, not 'periodic'"):
+        sequential.Flop(None, {"vdd": VDD}, CELL, {"clock": "CLK", "data": "D", "output": "Q"}, SETTINGS,
+                        history="periodic")
+
+
+class Planned(Exception):
+    pass
+
+
+def planned(history, setup, data_slew=0.01):
+    """Clock edges (s, from the measured edge) of the Plan of one capture of a Flop with this history."""
+    flop = sequential.Flop(None, {"vdd": VDD}, CELL, {"clock": "CLK", "data": "D", "output": "Q"},
+                           {**SETTINGS, "search": {**SETTINGS["search"], "load_pf": 0.004}}, history=history)
+
+    def run(plan, *args, **kwargs):
+        raise Planned(plan)
+
+    flop.run = run
+    with pytest.raises(Planned) as caught:
+        flop.capture(0.01, data_slew, 0, 1, setup)
+    plan = caught.value.args[0]
+    measured = plan.clock[-3]
+    return [edge - measured for edge in plan.clock], [time - measured for time, _ in plan.data]
+
+
+def test_idle_history_has_no_store_edge():
+    clock, data = planned("idle", 50 * PS)
+    assert len(clock) == 3 and clock[0] == 0.0
+    assert data == [pytest.approx(-50 * PS)]
+
+
+def test_clocked_history_stores_a_period_before_at_half_duty():
+    clock, _ = planned("clocked", 50 * PS)
+    assert clock[:3] == [pytest.approx(-sequential.PERIOD), pytest.approx(-sequential.PERIOD / 2), 0.0]
+
+
+def test_clocked_store_edge_moves_before_an_early_data_edge():
+    data_slew = 1.5
+    ramp = full_ramp(data_slew * 1e-9, THRESHOLDS)
+    setup = 3e-9
+    clock, data = planned("clocked", setup, data_slew)
+    assert clock[0] < -sequential.PERIOD
+    assert data[0] - ramp / 2 > clock[0]

@@ -3,7 +3,7 @@ import time
 from pathlib import Path
 
 from jotal.characterise import combinational, sequential
-from jotal.characterise.ngspice import Session
+from jotal.characterise.ngspice import kit_session
 from jotal.checks import interpolation
 
 KINDS = {"combinational": combinational, "flop": sequential}
@@ -34,8 +34,7 @@ def characterise_part(corner, cell, spec, netlist, settings, folder, part):
     transients five times slower."""
     os.chdir(folder)
     start = time.time()
-    session = Session()
-    session.command("set num_threads=1")
+    session = kit_session()
     session.circuit(circuit(corner, cell, spec, netlist))
     name = corner["name"]
     say(f"characterise {name}: {cell} {part}: models and netlist loaded in {time.time() - start:.1f} s")

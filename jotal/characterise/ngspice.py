@@ -121,3 +121,18 @@ class Session:
         data = info.contents
         return np.ctypeslib.as_array(data.v_realdata, (data.v_length,)).copy()
 
+
+def kit_session():
+    """A Session that has run the kit's set lines and uses one thread, as every characterisation does."""
+    session = Session()
+    for line in kit_init() + ["set num_threads=1"]:
+        session.command(line)
+    return session
+
+
+def spiceinit(folder):
+    """Write the kit's set lines and one thread as the .spiceinit of folder, which ngspice -b reads when it
+    runs there, so that a plain deck runs in the mode of the characterisation."""
+    path = Path(folder) / ".spiceinit"
+    path.write_text("\n".join(kit_init() + ["set num_threads=1"]) + "\n")
+    return path

@@ -30,6 +30,10 @@ FAST_SLEW = 0.01              # ns; D edges that only set a state
 GUESS = {"setup": 0.05e-9, "hold": 0.0, "high": 0.1e-9, "low": 0.1e-9}
 FIRST = 4                     # tolerances from a known failing point to the first try of a follow-up search
 EDGES = {1: "rise", 0: "fall"}
+# A clocked history: the measured edge follows a rising edge this much earlier, at 50% duty, which stores
+# the old value. Some constraints read larger from it than from the idle operating point.
+PERIOD = 4e-9
+HISTORIES = ("idle", "clocked")
 
 
 class SequentialError(RuntimeError):
@@ -165,16 +169,19 @@ def judge(time, q, vdd, thresholds, capture, next_edge, clock_ramp, old, new):
 class Flop:
     """One flip-flop in an ngspice session, with the Plans and measurements of its characterisation.
 
-    With store, a real clock edge stores the old value first; otherwise the .ic on Q sets it, which holds
-    for a cell whose Q alone fixes its state while the clock is low.
+    With the idle history a capture starts from the operating point, where the .ic on Q and the nodesets of
+    the state nodes set the old value. With the clocked history a rising edge a PERIOD before the measured
+    one, at 50% duty, stores the old value first.
     """
 
-    def __init__(self, session, corner, cell, spec, settings, max_step=TABLE_STEP, store=False):
+    def __init__(self, session, corner, cell, spec, settings, max_step=TABLE_STEP, history="idle"):
         self.session, self.corner, self.cell, self.spec, self.settings = session, corner, cell, spec, settings
         self.vdd = corner["vdd"]
         self.thresholds = settings["thresholds"]
         self.max_step = max_step
-        self.store = store
+        if history not in HISTORIES:
+            raise SequentialError(f"history must be one of {', '.join(HISTORIES)}, not {history!r}")
+        self.history = history
         self.net = names(cell, spec)
         # A pulsed latch answers the clock later and must let its pulse chain recover in the low phase
         self.settle = spec.get("settle_ns", SETTLE * 1e9) * 1e-9
@@ -240,14 +247,21 @@ class Flop:
             edges.append((hold, 1 - new))
 
         # Store cycle: its rising edge comes a settle time before D moves, and a low phase under search
-        # needs D settled before the clock falls
+        # needs D settled before the clock falls. In the clocked history it comes a PERIOD early at 50% duty,
+        # or earlier where D moves sooner.
         clock = []
-        if self.store or low is not None:
-            before = self.low(clock_ramp) if low is None else low
+        clocked = self.history == "clocked" and low is None
+        if clocked or low is not None:
+            stored = self.high(clock_ramp, load)
+            if low is not None:
+                before = low
+            else:
+                before = max(PERIOD / 2, self.low(clock_ramp))
+                stored = max(PERIOD / 2, stored)
             first = -edges[0][0] if edges else 0.0
             if low is not None and first < before + clock_ramp / 2 + data_ramp / 2 + SETTLED * 0.999:
                 raise SequentialError("a low-phase search needs D settled before the clock falls")
-            store = max(self.high(clock_ramp, load) + before, first + data_ramp / 2 + clock_ramp / 2 + self.settle)
+            store = max(stored + before, first + data_ramp / 2 + clock_ramp / 2 + self.settle)
             clock = [-store, -before]
         lead = max([clock_ramp / 2 - min(clock, default=0.0)] + [data_ramp / 2 - offset for offset, _ in edges])
         capture = START + lead
@@ -429,17 +443,20 @@ def predict(found, i, j, ramps, guess):
 
 
 class Searches:
-    """Setup, hold and pulse-width searches of one flop; measure is a Flop or a stand-in with its capture()."""
+    """Setup, hold and pulse-width searches of one flop; measure is a Flop or a stand-in with its capture().
+    With clocked, a second such measure of the clocked history, each setup and hold is the larger of the
+    two histories'."""
 
-    def __init__(self, measure, settings, progress=lambda text: None, label=""):
+    def __init__(self, measure, settings, progress=lambda text: None, label="", clocked=None):
         self.measure = measure
+        self.clocked = clocked
         self.settings = settings
         self.search = settings["search"]
         self.index = settings["grid"]["constraint_slew_ns"]
         self.progress = progress
         self.label = label
         self.tolerance = self.search["tolerance_ps"] * 1e-12
-        self.counts = {"reference": 0, "setup": 0, "hold": 0, "pulse": 0}
+        self.counts = {"reference": 0, "setup": 0, "hold": 0, "pulse": 0, "clocked": 0}
 
     def _ramp(self, slew):
         return full_ramp(slew * 1e-9, self.settings["thresholds"])
@@ -451,10 +468,10 @@ class Searches:
         return {"tolerance": self.tolerance, "max_steps": self.search["max_steps"],
                 "start": min(max(start, low), high)}
 
-    def reference(self, clock_slew, data_slew, new):
+    def reference(self, clock_slew, data_slew, new, measure=None):
         """Clock-to-Q with D settled long before the edge."""
         setup = hold_setup(self._ramp(data_slew))
-        capture = self.measure.capture(clock_slew, data_slew, 1 - new, new, setup)
+        capture = (measure or self.measure).capture(clock_slew, data_slew, 1 - new, new, setup)
         self.counts["reference"] += 1
         if capture.delay is None or not capture.kept:
             raise SequentialError(f"no capture of {new} with D settled {setup * 1e12:.0f} ps before the edge "
@@ -467,27 +484,29 @@ class Searches:
         capture = self.measure.capture(clock_slew, FAST_SLEW, 1 - new, new, setup, **{phase: width})
         return capture.delay is not None and capture.kept
 
-    def setup(self, clock_slew, data_slew, new, reference, start):
+    def setup(self, clock_slew, data_slew, new, reference, start, measure=None):
+        measure = measure or self.measure
         low, high = -1e-9, self._ramp(data_slew) + 0.5e-9
-        found = constraint(lambda offset: self.measure.capture(clock_slew, data_slew, 1 - new, new, offset).outcome,
+        found = constraint(lambda offset: measure.capture(clock_slew, data_slew, 1 - new, new, offset).outcome,
                            reference, low, high, push_out=self.search["push_out"], **self._limits(low, high, start))
         self.counts["setup"] += found.simulations
         return found
 
-    def hold(self, clock_slew, data_slew, captured, reference, start):
+    def hold(self, clock_slew, data_slew, captured, reference, start, measure=None):
         """Hold of D after capturing captured: the largest of the hold that lets Q change and the hold with D equal to
         Q before the edge. The second is searched only where it fails at the first, since it passes at every
         larger hold. Returns the hold and both searches, the second None where it was not needed."""
+        measure = measure or self.measure
         data_ramp = self._ramp(data_slew)
         setup = hold_setup(data_ramp)
         low, high = -setup + data_ramp + self.tolerance, 1e-9
         changing = constraint(
-            lambda offset: self.measure.capture(clock_slew, data_slew, 1 - captured, captured, setup, offset).outcome,
+            lambda offset: measure.capture(clock_slew, data_slew, 1 - captured, captured, setup, offset).outcome,
             reference, low, high, push_out=self.search["push_out"], **self._limits(low, high, start))
         self.counts["hold"] += changing.simulations + 1
 
         def steady(offset):
-            return self.measure.capture(clock_slew, data_slew, captured, captured, None, offset).kept
+            return measure.capture(clock_slew, data_slew, captured, captured, None, offset).kept
 
         if steady(changing.offset):
             return changing, changing, None
@@ -495,6 +514,34 @@ class Searches:
                           **self._limits(changing.offset, high, changing.offset + FIRST * self.tolerance))
         self.counts["hold"] += found.simulations
         return worst([changing, found]), changing, found
+
+    def _passes(self, outcome, reference):
+        return outcome.delay is not None and outcome.kept and outcome.delay <= reference * (1 + self.search["push_out"])
+
+    def clocked_setup(self, clock_slew, data_slew, new, idle):
+        """Setup of the clocked history where it exceeds idle, the idle history's; None where the clocked
+        history captures at idle, so that its setup is no larger."""
+        reference = self.reference(clock_slew, data_slew, new, self.clocked)
+        outcome = self.clocked.capture(clock_slew, data_slew, 1 - new, new, idle).outcome
+        self.counts["clocked"] += 1
+        if self._passes(outcome, reference):
+            return None
+        found = self.setup(clock_slew, data_slew, new, reference, idle + FIRST * self.tolerance, self.clocked)
+        return max(found.offset, idle + self.tolerance)
+
+    def clocked_hold(self, clock_slew, data_slew, captured, idle):
+        """Hold of the clocked history where it exceeds idle, the idle history's; None where the clocked
+        history passes at idle, with D changing and with D steady."""
+        reference = self.reference(clock_slew, data_slew, captured, self.clocked)
+        setup = hold_setup(self._ramp(data_slew))
+        changing = self.clocked.capture(clock_slew, data_slew, 1 - captured, captured, setup, idle).outcome
+        self.counts["clocked"] += 1
+        if self._passes(changing, reference):
+            self.counts["clocked"] += 1
+            if self.clocked.capture(clock_slew, data_slew, captured, captured, None, idle).kept:
+                return None
+        found = self.hold(clock_slew, data_slew, captured, reference, idle + FIRST * self.tolerance, self.clocked)[0]
+        return max(found.offset, idle + self.tolerance)
 
     def pulse(self, phase, clock_slew, start):
         """Shortest clock phase, high after the capturing edge or low before it, that still captures both values.
@@ -516,7 +563,8 @@ class Searches:
         order = serpentine(size)
         table = lambda: [[None] * size for _ in range(size)]
         result = {kind: {"rise": table(), "fall": table()}
-                  for kind in ("reference", "setup", "hold", "hold_changing", "hold_steady")}
+                  for kind in ("reference", "setup", "hold", "hold_changing", "hold_steady", "setup_idle", "hold_idle",
+                               "setup_clocked", "hold_clocked")}
 
         # REFERENCES
         for done, (i, j) in enumerate(order, start=1):
@@ -531,7 +579,13 @@ class Searches:
                 start = predict(found, i, j, ramps, GUESS["setup"])
                 one = self._searching(f"setup {side}", i, j, lambda: self.setup(
                     self.index[i], self.index[j], new, result["reference"][side][i][j], start))
-                found[(i, j)] = result["setup"][side][i][j] = one.offset
+                found[(i, j)] = result["setup"][side][i][j] = result["setup_idle"][side][i][j] = one.offset
+                if self.clocked is not None:
+                    clocked = self._searching(f"clocked setup {side}", i, j, lambda: self.clocked_setup(
+                        self.index[i], self.index[j], new, one.offset))
+                    result["setup_clocked"][side][i][j] = clocked
+                    if clocked is not None:
+                        result["setup"][side][i][j] = clocked
                 self._say(f"setup {side}, point {done} of {len(order)}")
 
         # HOLD
@@ -542,9 +596,15 @@ class Searches:
                 start = predict(found, i, j, ramps, GUESS["hold"])
                 hold, changing, steady = self._searching(f"hold {side}", i, j, lambda: self.hold(
                     self.index[i], self.index[j], captured, result["reference"][EDGES[captured]][i][j], start))
-                result["hold"][side][i][j] = hold.offset
+                result["hold"][side][i][j] = result["hold_idle"][side][i][j] = hold.offset
                 found[(i, j)] = result["hold_changing"][side][i][j] = changing.offset
                 result["hold_steady"][side][i][j] = None if steady is None else steady.offset
+                if self.clocked is not None:
+                    clocked = self._searching(f"clocked hold {side}", i, j, lambda: self.clocked_hold(
+                        self.index[i], self.index[j], captured, hold.offset))
+                    result["hold_clocked"][side][i][j] = clocked
+                    if clocked is not None:
+                        result["hold"][side][i][j] = clocked
                 self._say(f"hold {side}, point {done} of {len(order)}")
 
         # PULSE WIDTHS
@@ -631,9 +691,11 @@ def grid(session, corner, cell, spec, settings, progress):
 
 def constraints(session, corner, cell, spec, settings, progress):
     label = f"{cell} {corner['name']}: "
-    searcher = Flop(session, corner, cell, spec, settings, max_step=settings["search"]["max_step_ps"] * 1e-12)
+    step = settings["search"]["max_step_ps"] * 1e-12
+    searcher = Flop(session, corner, cell, spec, settings, max_step=step)
+    clocked = Flop(session, corner, cell, spec, settings, max_step=step, history="clocked")
     begin = perf_counter()
-    found = Searches(searcher, settings, progress, label).run()
+    found = Searches(searcher, settings, progress, label, clocked).run()
     found["transients"] = session.transients
     found["seconds"] = perf_counter() - begin
     progress(f"{label}constraint searches took {found['transients']} transients in {found['seconds']:.1f} s, "

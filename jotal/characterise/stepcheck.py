@@ -10,7 +10,7 @@ from jotal.characterise import sequential
 from jotal.characterise.__main__ import ROOT, SETTINGS, corner_of, read_toml
 from jotal.characterise.cell import circuit, say
 from jotal.characterise.combinational import MAX_STEP, CharacteriseError
-from jotal.characterise.ngspice import Session, SimulationError
+from jotal.characterise.ngspice import SimulationError, kit_session
 from jotal.views.cdl import ports
 
 FINE = 0.1                    # ps; tolerance of both searches of the comparison
@@ -19,17 +19,19 @@ SETUP = {"rise": 1, "fall": 0}
 
 
 def figures(result):
-    """Kind, side, clock slew, data slew and value in s of every constraint of a flop's results."""
+    """Kind, side, clock slew, data slew, value in s and history of every constraint of a flop's results. A
+    setup or hold comes from the clocked history where that history's search gave it."""
     index = result["constraint_index"]
     found = result["constraints"]
     for kind in ("setup", "hold"):
         for side in ("rise", "fall"):
             for i, clock_slew in enumerate(index):
                 for j, data_slew in enumerate(index):
-                    yield kind, side, clock_slew, data_slew, found[kind][side][i][j]
+                    history = "idle" if found[f"{kind}_clocked"][side][i][j] is None else "clocked"
+                    yield kind, side, clock_slew, data_slew, found[kind][side][i][j], history
     for phase in ("high", "low"):
         for i, clock_slew in enumerate(index):
-            yield "pulse", phase, clock_slew, None, found["pulse_boundary"][phase][i]
+            yield "pulse", phase, clock_slew, None, found["pulse_boundary"][phase][i], "idle"
 
 
 def search(searches, kind, side, clock_slew, data_slew, start):
@@ -62,19 +64,20 @@ def main(argv=None):
         fine = copy.deepcopy(settings)
         fine["search"]["tolerance_ps"] = FINE
         os.chdir(Path(args.results).resolve().parent)
-        session = Session()
-        session.command("set num_threads=1")
+        session = kit_session()
         session.circuit(circuit(corner, args.cell, spec, netlist))
         steps = {"search": step * 1e-12, "reference": MAX_STEP}
-        searches = {name: sequential.Searches(sequential.Flop(session, corner, args.cell, spec, fine, max_step=value),
-                                              fine) for name, value in steps.items()}
+        searches = {(name, history): sequential.Searches(sequential.Flop(
+            session, corner, args.cell, spec, fine, max_step=value, history=history), fine)
+            for name, value in steps.items() for history in sequential.HISTORIES}
         begin, largest = time.time(), 0.0
         checked = list(figures(result))
-        for number, (kind, side, clock_slew, data_slew, value) in enumerate(checked, start=1):
-            found = {name: search(one, kind, side, clock_slew, data_slew, value) for name, one in searches.items()}
+        for number, (kind, side, clock_slew, data_slew, value, history) in enumerate(checked, start=1):
+            found = {name: search(searches[name, history], kind, side, clock_slew, data_slew, value) for name in steps}
             moved = found["reference"] - found["search"]
             largest = max(largest, abs(moved))
-            where = f"{kind} {side} at {clock_slew} ns clock" + (f", {data_slew} ns data" if data_slew else "")
+            where = f"{kind} {side} at {clock_slew} ns clock" + (f", {data_slew} ns data" if data_slew else "") + \
+                f", {history}"
             say(f"stepcheck {corner['name']} {number} of {len(checked)}: {where}: {found['search'] * 1e12:.2f} ps "
                 f"with a {step} ps step, {found['reference'] * 1e12:.2f} ps with {MAX_STEP * 1e12:.2f} ps, "
                 f"moved {moved * 1e12:+.2f} ps")

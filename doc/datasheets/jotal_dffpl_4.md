@@ -41,9 +41,9 @@ The corners are tt at 1.80 V and 25 C and ss at 1.60 V and 100 C. Every timing f
 | tt | CLK to Q | 0.5 | 343.9 | 342.2 | 23.5 | 18.8 |
 | tt | CLK to Q | 19.16 | 381.2 | 371.6 | 62.6 | 40.1 |
 | tt | CLK to Q | 400 | 1001.7 | 679.3 | 970.2 | 413.4 |
-| ss | CLK to Q | 0.5 | 508.5 | 505.2 | 34.9 | 26.4 |
-| ss | CLK to Q | 19.16 | 560.7 | 545.9 | 85.7 | 57.1 |
-| ss | CLK to Q | 400 | 1356.4 | 997.5 | 1234.8 | 617.7 |
+| ss | CLK to Q | 0.5 | 508.2 | 505.4 | 34.9 | 26.5 |
+| ss | CLK to Q | 19.16 | 560.4 | 546.2 | 85.7 | 57.1 |
+| ss | CLK to Q | 400 | 1356.1 | 997.7 | 1234.8 | 617.7 |
 
 Internal energy of each output edge at 0.05313 ns and 19.16 fF, less leakage and the energy that charges the load:
 
@@ -59,9 +59,9 @@ Internal energy of the input pins, with the output at rest:
 | tt | CLK when !D | 0.01 | 80.4 | 48.6 | 128.9 |
 | tt | CLK when D | 0.01 | 80.6 | 48.6 | 129.2 |
 | tt | D | 0.01 | 12.8 | 19.6 | 32.4 |
-| ss | CLK when !D | 0.01 | 64.1 | 38.9 | 103.0 |
-| ss | CLK when D | 0.01 | 64.4 | 38.9 | 103.3 |
-| ss | D | 0.01 | 10.6 | 15.9 | 26.5 |
+| ss | CLK when !D | 0.01 | 64.0 | 38.9 | 103.0 |
+| ss | CLK when D | 0.01 | 64.3 | 38.9 | 103.3 |
+| ss | D | 0.01 | 10.6 | 15.8 | 26.5 |
 
 Setup and hold are taken where clock-to-Q has grown by 10%, at the clock and data slews given. The pulse widths include a guard factor over the shortest clock phase that still captures.
 
@@ -70,26 +70,26 @@ Setup and hold are taken where clock-to-Q has grown by 10%, at the clock and dat
 | tt | CLK pulse width, high | 0.01 | 162.5 |
 | tt | CLK pulse width, low | 0.01 | 246.2 |
 | tt | setup of D to CLK, D rising | 0.01 | -90.6 |
-| tt | setup of D to CLK, D falling | 0.01 | -129.7 |
+| tt | setup of D to CLK, D falling | 0.01 | -129.8 |
 | tt | hold of D to CLK, D rising | 0.01 | 244.0 |
 | tt | hold of D to CLK, D falling | 0.01 | 237.0 |
-| ss | CLK pulse width, high | 0.01 | 247.5 |
-| ss | CLK pulse width, low | 0.01 | 365.0 |
-| ss | setup of D to CLK, D rising | 0.01 | -117.2 |
-| ss | setup of D to CLK, D falling | 0.01 | -196.3 |
-| ss | hold of D to CLK, D rising | 0.01 | 364.6 |
+| ss | CLK pulse width, high | 0.01 | 249.4 |
+| ss | CLK pulse width, low | 0.01 | 367.5 |
+| ss | setup of D to CLK, D rising | 0.01 | -116.5 |
+| ss | setup of D to CLK, D falling | 0.01 | -196.1 |
+| ss | hold of D to CLK, D rising | 0.01 | 364.9 |
 | ss | hold of D to CLK, D falling | 0.01 | 343.0 |
 
 | Input state | Leakage tt (nW) | Leakage ss (nW) |
 |---|---|---|
-| !CLK&!D&!Q | 1.81 | 9.25 |
-| !CLK&!D&Q | 1.5 | 8.33 |
+| !CLK&!D&!Q | 1.81 | 9.18 |
+| !CLK&!D&Q | 1.5 | 8.25 |
 | !CLK&D&!Q | 2.18 | 11.5 |
-| !CLK&D&Q | 1.12 | 6.16 |
-| CLK&!D&!Q | 1.81 | 9.27 |
-| CLK&!D&Q | 1.51 | 8.34 |
-| CLK&D&!Q | 2.19 | 11.6 |
-| CLK&D&Q | 1.13 | 6.18 |
+| !CLK&D&Q | 1.12 | 6.07 |
+| CLK&!D&!Q | 1.81 | 9.2 |
+| CLK&!D&Q | 1.51 | 8.27 |
+| CLK&D&!Q | 2.19 | 11.5 |
+| CLK&D&Q | 1.13 | 6.09 |
 
 All five tables are from:
 

@@ -41,16 +41,16 @@ The corners are tt at 1.80 V and 25 C and ss at 1.60 V and 100 C. Every timing f
 | tt | CLK to Q | 0.5 | 249.1 | 249.5 | 42.0 | 19.2 |
 | tt | CLK to Q | 19.16 | 300.1 | 276.2 | 85.9 | 39.5 |
 | tt | CLK to Q | 400 | 1005.8 | 630.9 | 1008.2 | 437.8 |
-| ss | CLK to Q | 0.5 | 384.0 | 361.0 | 65.8 | 26.4 |
-| ss | CLK to Q | 19.16 | 461.8 | 397.1 | 125.2 | 55.6 |
-| ss | CLK to Q | 400 | 1417.0 | 897.0 | 1301.0 | 640.7 |
+| ss | CLK to Q | 0.5 | 383.5 | 363.7 | 65.7 | 26.7 |
+| ss | CLK to Q | 19.16 | 461.2 | 400.4 | 124.9 | 56.1 |
+| ss | CLK to Q | 400 | 1415.4 | 907.1 | 1299.9 | 643.5 |
 
 Internal energy of each output edge at 0.05313 ns and 19.16 fF, less leakage and the energy that charges the load:
 
 | Corner | Arc | Rise (fJ) | Fall (fJ) | Rise plus fall (fJ) |
 |---|---|---|---|---|
 | tt | CLK to Q | 74.6 | 121.9 | 196.4 |
-| ss | CLK to Q | 61.4 | 93.3 | 154.7 |
+| ss | CLK to Q | 61.3 | 94.6 | 155.9 |
 
 Internal energy of the input pins, with the output at rest:
 
@@ -59,7 +59,7 @@ Internal energy of the input pins, with the output at rest:
 | tt | CLK when !D | 0.01 | 72.6 | 50.5 | 123.1 |
 | tt | CLK when D | 0.01 | 26.2 | 27.1 | 53.3 |
 | tt | D | 0.01 | 11.1 | 25.9 | 37.0 |
-| ss | CLK when !D | 0.01 | 56.1 | 33.6 | 89.7 |
+| ss | CLK when !D | 0.01 | 55.8 | 33.5 | 89.4 |
 | ss | CLK when D | 0.01 | 20.9 | 21.5 | 42.4 |
 | ss | D | 0.01 | 9.3 | 20.6 | 29.9 |
 
@@ -69,26 +69,26 @@ Setup and hold are taken where clock-to-Q has grown by 10%, at the clock and dat
 |---|---|---|---|
 | tt | CLK pulse width, high | 0.01 | 178.8 |
 | tt | CLK pulse width, low | 0.01 | 212.5 |
-| tt | setup of D to CLK, D rising | 0.01 | -52.1 |
+| tt | setup of D to CLK, D rising | 0.01 | -50.5 |
 | tt | setup of D to CLK, D falling | 0.01 | 78.4 |
 | tt | hold of D to CLK, D rising | 0.01 | 141.0 |
-| tt | hold of D to CLK, D falling | 0.01 | -45.2 |
-| ss | CLK pulse width, high | 0.01 | 306.2 |
-| ss | CLK pulse width, low | 0.01 | 306.2 |
-| ss | setup of D to CLK, D rising | 0.01 | -63.8 |
-| ss | setup of D to CLK, D falling | 0.01 | 112.2 |
-| ss | hold of D to CLK, D rising | 0.01 | 212.0 |
-| ss | hold of D to CLK, D falling | 0.01 | -43.0 |
+| tt | hold of D to CLK, D falling | 0.01 | -44.2 |
+| ss | CLK pulse width, high | 0.01 | 305.0 |
+| ss | CLK pulse width, low | 0.01 | 305.0 |
+| ss | setup of D to CLK, D rising | 0.01 | -66.1 |
+| ss | setup of D to CLK, D falling | 0.01 | 110.9 |
+| ss | hold of D to CLK, D rising | 0.01 | 215.0 |
+| ss | hold of D to CLK, D falling | 0.01 | -46.3 |
 
 | Input state | Leakage tt (nW) | Leakage ss (nW) |
 |---|---|---|
-| !CLK&!D&!Q | 1.89 | 9.05 |
-| !CLK&!D&Q | 1.82 | 9.84 |
+| !CLK&!D&!Q | 1.89 | 9.06 |
+| !CLK&!D&Q | 1.82 | 9.86 |
 | !CLK&D&!Q | 2.09 | 10.7 |
 | !CLK&D&Q | 2.02 | 11.5 |
-| CLK&!D&!Q | 1.88 | 9.22 |
-| CLK&!D&Q | 2.31 | 12.5 |
-| CLK&D&!Q | 1.88 | 9.41 |
+| CLK&!D&!Q | 1.88 | 9.19 |
+| CLK&!D&Q | 2.31 | 12.7 |
+| CLK&D&!Q | 1.88 | 9.37 |
 | CLK&D&Q | 1.81 | 10 |
 
 All five tables are from:
