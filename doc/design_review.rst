@@ -106,7 +106,7 @@ must follow when it is written.
      - Hold taken from clock-to-Q push-out misses the real hold failure of jotal_dffpl_4. In the trial (hold near 210 ps, clock-to-Q 197 ps), with Q at 0, D at 1 at the edge and D back to 0 at 180 ps, Q rises on time at 197 ps and then falls again because the latch is still open. The search accepts 180 ps, and shift_margin reads at least +17 ps where it is really -13 ps. The worse shift-register race, with D equal to Q at the edge and changing afterwards, gives no clock-to-Q at all.
      - high
      - A hold point passes only if Q also keeps the captured value until the next rising edge. The search includes D equal to the old Q before the edge, and the largest hold is kept. This applies to the characteriser and to the flops bench.
-     - Built for jotal_dfftspc_4 and for dfxtp_4 beside it, in the characteriser and in searches 2 and 3 of ``benches/flops.sp``. In ``signoff run signoff/jotal.toml`` at commit 9b59ea6, the rising-D hold was 143.1 ps at tt and 212.9 ps at ss, and the shift margin 125.8 and 176.1 ps. The characteriser applies the same rule to jotal_dffpl_4, whose Liberty holds at commit a31838e with 0.01 ns slews are 244.0 and 237.0 ps at tt and 364.6 and 343.0 ps at ss (D rising and falling). ``tests/test_dffpl_4_crosscheck.py`` brackets one hold of each D edge within 5 ps in a plain ngspice deck with both the moving and the steady D. The flops bench's lines for the cell come with its benches.
+     - Built for jotal_dfftspc_4 and for dfxtp_4 beside it, in the characteriser and in searches 2 and 3 of ``benches/flops.sp``. In ``signoff run signoff/jotal.toml`` at commit 9b59ea6, the rising-D hold was 143.1 ps at tt and 212.9 ps at ss, and the shift margin 125.8 and 176.1 ps. The characteriser applies the same rule to jotal_dffpl_4, whose Liberty holds at commit 074b76f with 0.01 ns slews are 244.0 and 237.0 ps at tt and 364.9 and 343.0 ps at ss (D rising and falling). ``tests/test_dffpl_4_crosscheck.py`` brackets one hold of each D edge within 5 ps in a plain ngspice deck with both the moving and the steady D. The flops bench's lines for the cell come with its benches.
    * - S2
      - The race margin of jotal_dffpl_4 has no mismatch allowance and no mismatch test. A nominal +17 ps against a sigma of 8 ps on a 164 ps pulse (5% spread) is about 2 sigma. About 2% of stages would race, which is one stage in a 50-stage register. Only the lower pulse bound includes spread, and the margins bench favours a long pulse.
      - high
@@ -222,3 +222,8 @@ These cases turned up in the first signoff runs of the PCells. They change detai
      - high
      - That pull-down has a foot gated by ck.
      - Built. The precharge rows of ``signoff/jotal.toml``.
+   * - B10
+     - Constraints came from ngspice without the kit's settings and an idle start only; a hold read 35 ps low at ss.
+     - high
+     - Kit settings everywhere; the larger of idle and clocked starts.
+     - Built. ``tests/test_kit_mode.py``, the history check.

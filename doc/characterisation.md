@@ -64,6 +64,11 @@ A rising-edge flip-flop (jotal_dfftspc_4, jotal_dffpl_4) gets its CLK to Q table
 as the combinational cells, with midpoints for the interpolation check, and its constraints on a
 3 by 3 grid of clock and data slew (0.01, 0.5 and 1.5 ns) with 4 fF on Q.
 
+Every characterisation session, the step check, the history check and the plain-deck cross-checks of the
+tests run ngspice with the set lines of the kit's ngspice init (`set ngbehavior=hsa` and `set ng_nomodcheck`,
+read from `$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`) and `set num_threads=1`, the mode in which signoff
+runs its benches.
+
 Every transient starts from the operating point with CLK low, D at its old level and Q set by `.ic`.
 For our TSPC cell that fixes every stored node, because while CLK is low the p-latch drives x, the
 precharge drives y and qb follows Q through its keeper. The measured rising edge is followed by a
@@ -77,9 +82,9 @@ ps that signoff's arcs check, whose clock stays high for 2 ns, found still faili
 | Figure | How it is found |
 |---|---|
 | clock-to-Q and transition | one transient a grid point: Q rises at the first rising edge and falls at the second, and D moves inside the low phase between them |
-| reference clock-to-Q | D settled 1.5 data ramps plus 0.3 ns before the edge, one run for each slew pair and D edge |
-| setup | secant search (`search.constraint`) for the offset at which clock-to-Q is 10% over the reference, to 1 ps |
-| hold | the same search on the time at which D returns after the edge. One more run then holds D at the old Q before the edge and moves it at that hold (S1). If Q keeps its value the hold stands, otherwise a pass/fail search above it gives the larger hold |
+| reference clock-to-Q | D settled 1.5 data ramps plus 0.3 ns before the edge, one run for each slew pair, D edge and start |
+| setup | secant search (`search.constraint`) for the offset at which clock-to-Q is 10% over the reference, to 1 ps. The clocked start then runs its own reference and one capture at that offset, and is searched only where that capture fails |
+| hold | the same search on the time at which D returns after the edge. One more run then holds D at the old Q before the edge and moves it at that hold (S1). If Q keeps its value the hold stands, otherwise a pass/fail search above it gives the larger hold. The clocked start then runs its reference and both captures at that hold, and is searched only where one of them fails |
 | min_pulse_width | 1.25 (`pulse_guard`) times the shortest high phase after the capturing edge, and the shortest low phase before it, that captures both values |
 | Q edge energy | charge from VPWR over the clock's high phase, less leakage and, for a rising Q, the load's C V² |
 | CLK and D energy | a clock pulse with D and Q at rest, for each level of D, and a D pulse with CLK low, at the three constraint slews |
@@ -94,7 +99,7 @@ rising edge makes a pulse. With the defaults, the first run stopped at the first
 Q had not risen within the high phase.
 
 The clock's energy carries a `when` for each level of D, because while D is 0 the precharged node
-discharges on every rising edge (136 fJ a cycle at tt and 0.01 ns, against 49 fJ with D at 1).
+discharges on every rising edge (123.1 fJ a cycle at tt and 0.01 ns, against 53.3 fJ with D at 1).
 
 Leakage is read from operating points, because a weakly held stack node settles for tens of ns after
 an edge and a transient's supply current carries errors as large as the leakage. Q and the inner nets
@@ -109,11 +114,20 @@ Searches are warm-started from the neighbouring grid point (R10):
 - a pulse-width search starts from the previous clock slew's result plus half the difference of the clock ramps;
 - the hold with D steady and the second value of a pulse width are searched only where they fail at the figure already found.
 
-The long-idle state of the operating point is deliberate. Clock-to-Q near the setup boundary depends a
-little on the time since the last edge: on an earlier schematic at tt (0.01 ns clock, 1.5 ns data, D
-falling 266 ps before the edge), a plain deck gave 182.5 ps 4 ns after a falling clock edge and 183.1 ps
-after 20 ns, and the characteriser 185.6 ps. The idle state gives the larger setup here, and it is the
-state that the slowest stated clock (10 kHz) leaves.
+Each setup and hold in the Liberty is the larger of two searches, one from the long-idle operating point
+and one after a rising edge 4 ns earlier at 50% duty (`PERIOD` in `jotal/characterise/sequential.py`).
+
+### History check
+
+`python3 -m jotal.characterise.historycheck build/characterise/CORNER/results.json CELL` searches every
+setup and hold of a flop again, once from each start, in the kit's mode and with the search step, and
+fails where the results (which the Liberty holds) lie below a search by more than 5% and more than 2 ps.
+On the results of commit 074b76f it made 72 searches for each flop at each corner, 288 in all, and none
+lay above the results; the four runs took 5 to 6.5 minutes side by side. Run on a copy of the ss results
+of jotal_dfftspc_4 with the hold of a rising D at 0.01 ns clock and 1.5 ns data set back to -67.6 ps (the
+Liberty of commit 9b59ea6), it reported that point as a miss from both starts (-32.9 and -34.9 ps) and
+exited with 1. It takes about 400 transients a flop and corner, so it is run by hand after a change to
+the searches or the cell, not in `make`.
 
 ### Search step
 
@@ -122,9 +136,11 @@ The searches run with a step limit of 5 ps (`max_step_ps`) instead of the tables
 searches every constraint of a corner again to 0.1 ps, once with each step limit, and fails when any
 of them moves by the search tolerance (1 ps) or more.
 
-On the results given below under Counts and time, none of the 42 constraints of a corner moved by more than
-0.35 ps at tt or 0.50 ps at ss (a low pulse width at 0.01 ns). The check took 665 and 607 transients,
-about 19 and 17 minutes, so it is run by hand after a change to the searches or the cell, not in `make`.
+It searches each setup and hold from the start that gave its value. On the results of commit 074b76f,
+none of the 42 constraints of a corner moved by more than 0.34 ps at tt or 0.35 ps at ss for
+jotal_dfftspc_4, or 0.40 and 0.35 ps for jotal_dffpl_4. The four checks ran side by side and took 511 to
+565 transients and 14 to 18 minutes each, so the check is run by hand after a change to the searches or
+the cell, not in `make`.
 
 ### Table step
 
@@ -163,7 +179,12 @@ of the run in the table.
 
 The 2 ns high phase came after these runs. In CI's clean-clone run of commit 8498c57 on 8 cores, the
 constraint searches took 429 transients in 415 s at tt and 487 in 469 s at ss, and the stage took
-475 s. The step check above was not repeated after that change.
+475 s.
+
+The clocked start came later. In `make characterise` at commit 074b76f on 8 cores, the constraint
+searches of jotal_dfftspc_4 took 554 transients in 482 s at tt and 615 in 577 s at ss. The clocked start
+added 36 reference runs a corner, 47 and 45 captures at the idle values, and its own searches where those
+captures failed. For jotal_dffpl_4 they took 466 transients in 393 s and 509 in 428 s. The whole stage took 591 s.
 
 ### Output load
 

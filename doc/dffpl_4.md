@@ -122,18 +122,20 @@ The internal clock (ckb, ck), the delayed clock ckd, the pulse and its complemen
 
 ## Views
 
-The Liberty tables come from our characteriser on the netlist that `signoff extract` writes (`make characterise liberty`), as for the first flop. The cell answers the clock later than the first flop, so its entry in `characterise/settings.toml` gives a settle time of 1.0 ns after a clock edge (Q at ss with no load crosses 50% about 0.57 ns after CLK) and a low phase of 0.6 ns (the chain needs about 0.4 ns after a falling clock before the next rising edge makes a pulse). With the default 0.5 ns the first run stopped at ss because Q had not risen within the high phase. Figures of the committed Liberty of commit a31838e, with 0.01 ns clock and data slews:
+The Liberty tables come from our characteriser on the netlist that `signoff extract` writes (`make characterise liberty`), as for the first flop. The cell answers the clock later than the first flop, so its entry in `characterise/settings.toml` gives a settle time of 1.0 ns after a clock edge (Q at ss with no load crosses 50% about 0.57 ns after CLK) and a low phase of 0.6 ns (the chain needs about 0.4 ns after a falling clock before the next rising edge makes a pulse). With the default 0.5 ns the first run stopped at ss because Q had not risen within the high phase. Figures of the Liberty that `make characterise liberty` made at commit 074b76f, in the kit's ngspice mode, with 0.01 ns clock and data slews:
 
 | Figure | tt | ss |
 |---|---|---|
-| setup, D rising / falling (ps) | -90.6 / -129.7 | -117.2 / -196.3 |
-| hold, D rising / falling (ps) | 244.0 / 237.0 | 364.6 / 343.0 |
-| min_pulse_width, CLK high / low (ps) | 162.5 / 246.3 | 247.5 / 365.0 |
-| clock-to-Q into 4 fF, Q rising / falling (ps) | 337.7 / 334.7 | 504.2 / 498.3 |
+| setup, D rising / falling (ps) | -90.6 / -129.8 | -116.5 / -196.1 |
+| hold, D rising / falling (ps) | 244.0 / 237.0 | 364.9 / 343.0 |
+| min_pulse_width, CLK high / low (ps) | 162.5 / 246.2 | 249.4 / 367.5 |
+| clock-to-Q into 4 fF, Q rising / falling (ps) | 337.7 / 334.7 | 504.0 / 498.6 |
+
+The idle start gave the larger setup and hold at every point of both corners.
 
 A CLK high phase shorter than the pulse cuts the pulse short, because ck falls and closes the NAND, so the shortest high phase that captures is close to the write time. A short low phase fails when the chain has not yet raised ckd at the next rising edge. The setup of a falling D grows with the data slew (to 246.1 ps at tt with a 1.5 ns data slew), because the first D inverter switches below VDD/2.
 
-The characterisation took 377 constraint transients at tt and 418 at ss in the run behind the committed Liberty, and the interpolation check passed on the clock-to-Q tables at both corners, the worst point being -0.46% (-2.25 ps) at tt and -0.40% (-3.13 ps) at ss. The Verilog model (`verilog/jotal_dffpl_4.v`) carries the tt delay and `$setuphold` at the grid point nearest 0.05 ns and 4 fF, and the datasheet is generated from the Liberty and LEF.
+The characterisation took 466 constraint transients at tt and 509 at ss in the run behind the committed Liberty, with both starts, and the interpolation check passed on the clock-to-Q tables at both corners, the worst point being -0.46% (-2.25 ps) at tt and -0.40% (-3.13 ps) at ss. The Verilog model (`verilog/jotal_dffpl_4.v`) carries the tt delay and `$setuphold` at the grid point nearest 0.05 ns and 4 fF, and the datasheet is generated from the Liberty and LEF.
 
 `tests/test_dffpl_4_crosscheck.py` checks the Liberty against a plain ngspice deck of its own on the extracted cell. At 0.053 ns and 19.2 fF, the deck's clock-to-Q was 381.2 ps rising and 371.6 ps falling, against 381.2 and 371.6 ps in the tt Liberty, and the test allows 1% where the two edges lie 2.6% apart. At the constraint point where the two D edges' holds differ most (1.5 ns clock, 1.5 ns data: 358.9 ps for D rising and 76.7 ps for D falling), it requires a capture that holds 5 ps above the Liberty hold, with D moving and with D steady, and one that fails 5 ps below it. Both edges passed. A copy of a Liberty from the schematic, with its D-rising hold table doubled, failed the same check on the schematic.
 

@@ -105,15 +105,15 @@ The figures are percentages of VDD, from the same two runs. The internal clock b
 
 ## Views
 
-The Liberty tables come from our characteriser on the extracted netlist (`make characterise liberty`), with the sequential part described in the characterisation note. The figures below are from the Liberty that `make characterise liberty` made at commit 9b59ea6, the commit that gave the keeper of y its clocked foot. With 0.01 ns clock and data slews, the searches gave:
+The Liberty tables come from our characteriser on the extracted netlist (`make characterise liberty`), with the sequential part described in the characterisation note. The figures below are from the Liberty that `make characterise liberty` made at commit 074b76f, where every session runs in the kit's ngspice mode and each setup and hold is the larger of the idle and the clocked start. With 0.01 ns clock and data slews, the searches gave:
 
 | Figure | tt | ss |
 |---|---|---|
-| setup, D rising / falling (ps) | -52.1 / 78.4 | -63.8 / 112.2 |
-| hold, D rising / falling (ps) | 141.0 / -45.2 | 212.0 / -43.0 |
-| min_pulse_width, CLK high / low (ps) | 178.8 / 212.5 | 306.2 / 306.2 |
+| setup, D rising / falling (ps) | -50.5 / 78.4 | -66.1 / 110.9 |
+| hold, D rising / falling (ps) | 141.0 / -44.2 | 215.0 / -46.3 |
+| min_pulse_width, CLK high / low (ps) | 178.8 / 212.5 | 305.0 / 305.0 |
 
-The low phase must precharge y through a 0.18 um pFET and let x follow D through the p-latch. The hold of a rising D grows with the clock slew, to 295.5 ps at tt and 508.0 ps at ss with a 1.5 ns clock, because the internal clock reaches the p-latch later. The Verilog model (`verilog/jotal_dfftspc_4.v`) carries the tt delay and `$setuphold` at the grid point nearest 0.05 ns and 4 fF, and the datasheet is generated from the Liberty and LEF.
+The setup of a rising D comes from the clocked start at every point of both corners, 1.6 to 9.0 ps above the idle start's, and so does the hold of a falling D at 7 points at tt and 9 at ss, by 1.0 to 14.2 ps. The low phase must precharge y through a 0.18 um pFET and let x follow D through the p-latch. The hold of a rising D grows with the clock slew, to 295.5 ps at tt and 511.0 ps at ss with a 1.5 ns clock, because the internal clock reaches the p-latch later. The Verilog model (`verilog/jotal_dfftspc_4.v`) carries the tt delay and `$setuphold` at the grid point nearest 0.05 ns and 4 fF, and the datasheet is generated from the Liberty and LEF.
 
 ## Benches
 
