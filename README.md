@@ -1,6 +1,6 @@
 # Jotal
 
-Jotal is a SKY130 standard-cell library of 16-track cells (5.44 um high, on a 0.46 um site) built from our own device PCells. Its central cells are fast capture registers for sensor readout, a TSPC flip-flop and a pulsed latch at drive 4, with an inverter and a well tap beside them. The inverter, the tap, the TSPC flip-flop (jotal_dfftspc_4) and the pulsed latch (jotal_dffpl_4) are built now. Every cell is generated from Python with klayout.db, checked by `signoff`, and characterised by our own ngspice runs on the extracted netlist.
+Jotal is a SKY130 standard-cell library of 16-track cells (5.44 um high, on a 0.46 um site) built from our own device PCells. Its central cells are fast capture registers for sensor readout, a TSPC flip-flop and a pulsed latch at drive 4, with an inverter and a well tap beside them. The inverter, the tap, the TSPC flip-flop (jotal_dfftspc_4) and the pulsed latch (jotal_dffpl_4) are built now. Every cell is generated from Python with klayout.db, checked by `signoff`, and characterised by our own ngspice runs on the extracted netlist. The checks and benches run only at tt, 1.80 V, 25 C and ss, 1.60 V, 100 C, the retention rows also at 125 C and the precharge rows of jotal_dfftspc_4 also at ss transistors, 1.60 V and 25 C, so the library is verified over those points only, and not with fast transistors or below 25 C.
 
 ## Getting started
 

@@ -195,7 +195,7 @@ Nominal runs with shorter pulses show the negative figures: `signoff sim signoff
 
 Two registers take the sequence 0 1 0 1 1 0 1, and Q is read 1.8 ns after each rising edge. A 1 after a 0 needs y, discharged by the 0, to precharge in the low phase between them. One register is clocked through sky130_fd_sc_hd__clkbuf_4 at a 4 ns period, with D through sky130_fd_sc_hd__buf_1 and one sky130_fd_sc_hd__inv_1 on Q. The other has an ideal clock whose low phase is the Liberty min_pulse_width of the low phase at 0.01 ns (212.5 ps at tt, 306.2 ps at ss, corner parameters that `tests/test_benches.py` holds to the Liberty), with D moving 0.3 ns before each edge and 4 fF on Q. Each prints its wrong bits, and y where the cell's CLK crosses VDD/2 on each edge after the first.
 
-The rows run the first register in 50 samples at ss transistors, 1.60 V and 25 C, inside the span of the two corners, and the second in 50 samples at tt and at ss and with nominal devices at ss transistors, 1.60 V and 25 C. In the run of commit 9b59ea6 no sample lost a bit. At the low phase of the Liberty, y had reached only 0.85 to 0.99 V at tt (0.75 to 0.91 V at ss) when CLK crossed VDD/2, and every bit was still right.
+The rows run the first register in 50 samples at ss transistors, 1.60 V and 25 C, inside the span of the two corners, and the second in 50 samples at tt and at ss and with nominal devices at ss transistors, 1.60 V and 25 C. In the run of commit 9b59ea6 no sample lost a bit. At the low phase of the Liberty, y had reached only 0.85 to 0.99 V at tt (0.75 to 0.91 V at ss) when CLK crossed VDD/2, and every bit was still right. With nominal devices, `signoff sim signoff/jotal.toml precharge --corner CORNER --samples 0 --at temp=T --at vdd=V` on the files of commit 5f4039d captured every bit of the clkbuf register at tt and ss transistors, 1.60 and 1.80 V, and -40, 0, 25, 100 and 125 C, with y within 0.3 mV of VDD at every edge. No other row was run at those points.
 
 ### energy
 

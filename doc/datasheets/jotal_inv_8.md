@@ -33,6 +33,8 @@ Directions are from `cells/jotal_inv_8/jotal_inv_8.cdl` and uses from `lef/jotal
 
 ## Timing and power
 
+The library's checks and benches run only at tt, 1.80 V, 25 C and ss, 1.60 V, 100 C, the retention rows also at 125 C and the precharge rows of jotal_dfftspc_4 also at ss transistors, 1.60 V and 25 C, so the library is verified over those points only, and not with fast transistors or below 25 C.
+
 The corners are tt at 1.80 V and 25 C and ss at 1.60 V and 100 C. Every timing figure is taken at an input slew of 0.05313 ns, at the first, middle and last load of the Liberty grid, with delays at 50% and transitions from 20% to 80%.
 
 | Corner | Arc | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
