@@ -225,5 +225,5 @@ These cases turned up in the first signoff runs of the PCells. They change detai
    * - B10
      - Constraints came from ngspice without the kit's settings and an idle start only; a hold read 35 ps low at ss.
      - high
-     - Kit settings everywhere; the larger of idle and clocked starts.
+     - Kit settings in every characteriser session; the larger of two starts.
      - Built. ``tests/test_kit_mode.py``, the history check.
