@@ -133,8 +133,11 @@ def test_history_check_fails_for_a_cell_not_in_the_results(tmp_path, capsys):
 def test_history_check_visits_every_setup_and_hold():
     index = [0.01, 0.5]
     table = [[1e-12, 2e-12], [3e-12, 4e-12]]
-    result = {"constraint_index": index,
-              "constraints": {kind: {side: table for side in ("rise", "fall")} for kind in ("setup", "hold")}}
+    unused = [[None, None], [None, None]]
+    constraints = {kind: {side: table for side in ("rise", "fall")} for kind in ("setup", "hold")}
+    constraints.update({f"{kind}_clocked": {side: unused for side in ("rise", "fall")} for kind in ("setup", "hold")})
+    constraints["pulse_boundary"] = {"high": [1e-10, 2e-10], "low": [3e-10, 4e-10]}
+    result = {"constraint_index": index, "constraints": constraints}
     found = list(historycheck.points(result))
     assert len(found) == 16
     assert found[0] == ("setup", "rise", 0.01, 0.01, 1e-12)

@@ -10,10 +10,8 @@ from jotal.characterise.__main__ import ROOT, SETTINGS, corner_of, read_toml
 from jotal.characterise.cell import circuit, say
 from jotal.characterise.combinational import CharacteriseError
 from jotal.characterise.ngspice import SimulationError, kit_session
+from jotal.characterise.stepcheck import figures, search
 from jotal.views.cdl import ports
-
-HOLD = {"rise": 0, "fall": 1}  # value captured before D moves
-SETUP = {"rise": 1, "fall": 0}
 
 
 def optimistic(value, searched, tolerance_pct, tolerance_ps):
@@ -23,22 +21,9 @@ def optimistic(value, searched, tolerance_pct, tolerance_ps):
 
 def points(result):
     """Kind, side, clock slew, data slew and value in s of every setup and hold of a flop's results."""
-    index = result["constraint_index"]
-    found = result["constraints"]
-    for kind in ("setup", "hold"):
-        for side in ("rise", "fall"):
-            for i, clock_slew in enumerate(index):
-                for j, data_slew in enumerate(index):
-                    yield kind, side, clock_slew, data_slew, found[kind][side][i][j]
-
-
-def search(searches, kind, side, clock_slew, data_slew, start):
-    """One full search of a setup or hold from the history of searches, started at start."""
-    if kind == "setup":
-        reference = searches.reference(clock_slew, data_slew, SETUP[side])
-        return searches.setup(clock_slew, data_slew, SETUP[side], reference, start).offset
-    reference = searches.reference(clock_slew, data_slew, HOLD[side])
-    return searches.hold(clock_slew, data_slew, HOLD[side], reference, start)[0].offset
+    for kind, side, clock_slew, data_slew, value, _ in figures(result):
+        if kind != "pulse":
+            yield kind, side, clock_slew, data_slew, value
 
 
 def main(argv=None):

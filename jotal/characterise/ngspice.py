@@ -122,17 +122,22 @@ class Session:
         return np.ctypeslib.as_array(data.v_realdata, (data.v_length,)).copy()
 
 
+def init_lines():
+    """The kit's set lines and one thread: the mode of every characterisation and of signoff's benches."""
+    return kit_init() + ["set num_threads=1"]
+
+
 def kit_session():
-    """A Session that has run the kit's set lines and uses one thread, as every characterisation does."""
+    """A Session that has run init_lines()."""
     session = Session()
-    for line in kit_init() + ["set num_threads=1"]:
+    for line in init_lines():
         session.command(line)
     return session
 
 
 def spiceinit(folder):
-    """Write the kit's set lines and one thread as the .spiceinit of folder, which ngspice -b reads when it
-    runs there, so that a plain deck runs in the mode of the characterisation."""
+    """Write init_lines() as the .spiceinit of folder, which ngspice -b reads when it runs there, so that a
+    plain deck runs in the mode of the characterisation."""
     path = Path(folder) / ".spiceinit"
-    path.write_text("\n".join(kit_init() + ["set num_threads=1"]) + "\n")
+    path.write_text("\n".join(init_lines()) + "\n")
     return path
